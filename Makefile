@@ -1,17 +1,55 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+CONFIG := signoff/hohta.toml
+REVIEW := bench/review/review.toml
 
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: netlists
+.PHONY: all typical netlists test signoff review review-trim review-dip review-range lock clean
+
+all: typical
+
+# whole circuit at typical: trip points, errors and hysteresis of both ranges
+typical: netlists
+	signoff sim $(CONFIG) func --corner tt
+
 netlists: .spiceinit $(NETLISTS)
 
 # ngspice finds the kit's combined library through sourcepath
 .spiceinit:
 	printf 'setcs sourcepath = ( $$sourcepath %s/sky130A/libs.tech/combined )\nset num_threads=1\n' $(PDK_ROOT) > $@
 
+xschem/hohta_taps.sch: xschem/hohta_taps.py
+	python3 $<
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist $<
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+# design-review runs at typical
+review: review-trim review-dip review-range
+
+review-trim: netlists
+	signoff sim $(REVIEW) trim97 --corner tt
+	signoff sim $(REVIEW) trim73 --corner tt
+
+review-dip: netlists
+	signoff sim $(REVIEW) dip --corner tt
+
+review-range: netlists
+	signoff sim $(REVIEW) range --corner tt
+
+clean:
+	rm -rf build .spiceinit

@@ -1,0 +1,63 @@
+hohta chatter: the active tap ramped 20 mV in 1 ms through the trip with 1 mV pp of 100 kHz ripple
+.lib sky130.lib.spice tt
+.include build/netlist/hohta_bias.spice
+.include build/netlist/hohta_sense.spice
+.include build/netlist/hohta_taps.spice
+.include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_schmitt.spice
+.include netlist/hohta.spice
+.include bench/harness.spice
+.param vdd=1.8 vref=1.2 range=0
+.param vstart=1.2 vlow=1.2 vhigh=1.2 ripple=0
+
+vdd vdd 0 {vdd}
+vramp ramp 0 dc {vstart} pwl(0 {vstart} 20u {vstart} 40u {vlow} 100u {vlow} 1.1m {vhigh} 1.12m {vhigh})
+vripple vref_src ramp dc 0 sin(0 {ripple} 100k)
+vrange range_src 0 {range*vdd}
+vtrim4 trim4_src 0 {vdd}
+vtrim3 trim3_src 0 0
+vtrim2 trim2_src 0 0
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+
+* marks the ramp for the edge count
+vwindow window 0 pwl(0 0 100u 0 100.01u 1 1.1m 1 1.10001m 0)
+rwindow window 0 1meg
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(alarm) v(window)
+
+foreach case 85 125
+  if $case = 125
+    alterparam range=1
+    reset
+  end
+  option temp=$case
+
+  * tap positions from the diode voltage at this temperature
+  op
+  let vbe = v(xdut.vbe)
+  let ratio = v(xdut.vset) / v(vref_src)
+  let start = (vbe - 0.040) / ratio
+  let low = (vbe - 0.010) / ratio
+  let high = (vbe + 0.010) / ratio
+  let ripple = 0.0005 / ratio
+  alterparam vstart = $&start
+  alterparam vlow = $&low
+  alterparam vhigh = $&high
+  alterparam ripple = $&ripple
+  reset
+
+  * released first: VCLR lies below VBE at the start
+  tran 0.2u 1.12m 0 0.5u
+  wrdata chatter_$case v(alarm) v(window)
+  alterparam vstart = 1.2
+  alterparam vlow = 1.2
+  alterparam vhigh = 1.2
+  alterparam ripple = 0
+end
+.endc
+.end

@@ -1,0 +1,17 @@
+* hohta with the source impedances and the load of every bench
+* the deck drives vdd, vref_src, range_src and trim4_src .. trim0_src
+
+rref vref_src vref 1k
+rrange range_src range 1k
+rtrim4 trim4_src trim4 1k
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 range alarm hohta
+
+* inv_1-sized load and 20 fF of wire
+xloadn alarm_load alarm 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xloadp alarm_load alarm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_alarm alarm 0 20f

@@ -1,0 +1,92 @@
+hohta response: a 2 C step of the diode voltage across the active trip point, both directions
+.lib sky130.lib.spice tt
+.include build/netlist/hohta_bias.spice
+.include build/netlist/hohta_sense.spice
+.include build/netlist/hohta_taps.spice
+.include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_schmitt.spice
+.include netlist/hohta.spice
+.include bench/harness.spice
+.param vdd=1.8 vref=1.2 range=0
+.param vstart=1.2 vhold=1.2 itest=0 istep=0
+
+vdd vdd 0 {vdd}
+vref vref_src 0 dc {vstart} pwl(0 {vstart} 20u {vstart} 30u {vhold})
+vrange range_src 0 {range*vdd}
+vtrim4 trim4_src 0 {vdd}
+vtrim3 trim3_src 0 0
+vtrim2 trim2_src 0 0
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+
+* current drawn from the diode node, stepped with a 10 ns edge
+iinject xdut.vbe 0 dc {itest} pwl(0 {itest} 60u {itest} 60.01u {istep})
+* copy of the step for the measurement
+vstep step 0 pwl(0 0 60u 0 60.01u 1)
+rstep step 0 1meg
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(alarm) v(step)
+
+foreach threshold 85 125
+  if $threshold = 125
+    alterparam range=1
+  end
+  alterparam itest = 0
+  reset
+  let above = $threshold + 1
+  option temp=$&above
+  op
+  let vbe_above = v(xdut.vbe)
+  option temp=$threshold
+  op
+  let vbe = v(xdut.vbe)
+  let set_ratio = v(xdut.vset) / v(vref_src)
+  let clear_ratio = v(xdut.vclr) / v(vref_src)
+  let degree = vbe - vbe_above
+
+  * current for a 2 C step, linear estimate then one correction
+  alterparam itest = 50n
+  reset
+  op
+  let current = 50e-9 * 2 * degree / (vbe - v(xdut.vbe))
+  alterparam itest = $&current
+  reset
+  op
+  let current = current * 2 * degree / (vbe - v(xdut.vbe))
+  let push = -current
+  alterparam itest = $&push
+  reset
+  op
+  let push = push * 2 * degree / (v(xdut.vbe) - vbe)
+
+  * assert: released first, then 1 C short of the set point
+  let start = (vbe - 0.040) / set_ratio
+  let hold = (vbe - degree) / set_ratio
+  alterparam itest = 0
+  alterparam istep = $&current
+  alterparam vstart = $&start
+  alterparam vhold = $&hold
+  reset
+  tran 20n 100u 0 0.2u
+  wrdata response_assert_$threshold v(alarm) v(step)
+
+  * release: alarm first, then 1 C short of the clear point
+  let start = (vbe + 0.040) / set_ratio
+  let hold = (vbe + degree) / clear_ratio
+  alterparam istep = $&push
+  alterparam vstart = $&start
+  alterparam vhold = $&hold
+  reset
+  tran 20n 100u 0 0.2u
+  wrdata response_release_$threshold v(alarm) v(step)
+
+  alterparam istep = 0
+  alterparam vstart = 1.2
+  alterparam vhold = 1.2
+end
+.endc
+.end

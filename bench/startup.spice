@@ -1,0 +1,52 @@
+hohta startup: 10 us ramp of VDD and VREF at the die temperature, both ranges, code 16
+.lib sky130.lib.spice tt
+.include build/netlist/hohta_bias.spice
+.include build/netlist/hohta_sense.spice
+.include build/netlist/hohta_taps.spice
+.include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_schmitt.spice
+.include netlist/hohta.spice
+.include bench/harness.spice
+.param vdd=1.8 vref=1.2 range=0 ramp=10u
+
+* inputs that sit high rise with the supply; dc values serve the sweep
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vref vref_src 0 dc {vref} pwl(0 0 {ramp} {vref})
+vrange range_src 0 dc {range*vdd} pwl(0 0 {ramp} {range*vdd})
+vtrim4 trim4_src 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vtrim3 trim3_src 0 0
+vtrim2 trim2_src 0 0
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(alarm) v(vdd)
+let die = $temp
+
+* the state that die temperature and range set: a rising sweep from below the band
+let start = 50
+if die < start
+  let start = die
+end
+dc temp $&start $&die 0.1
+wrdata startup_dc_85 v(alarm)
+option temp=$&die
+tran 20n 110u uic
+wrdata startup_85 v(alarm) v(vdd)
+
+alterparam range=1
+reset
+let start = 90
+if die < start
+  let start = die
+end
+dc temp $&start $&die 0.1
+wrdata startup_dc_125 v(alarm)
+option temp=$&die
+tran 20n 110u uic
+wrdata startup_125 v(alarm) v(vdd)
+.endc
+.end

@@ -1,0 +1,49 @@
+hohta startup in the band: power-up 2 C below this corner's own set point, both ranges, code 16
+.lib sky130.lib.spice tt
+.include build/netlist/hohta_bias.spice
+.include build/netlist/hohta_sense.spice
+.include build/netlist/hohta_taps.spice
+.include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_schmitt.spice
+.include netlist/hohta.spice
+.include bench/harness.spice
+.param vdd=1.8 vref=1.2 range=0 ramp=10u
+
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vref vref_src 0 dc {vref} pwl(0 0 {ramp} {vref})
+vrange range_src 0 dc {range*vdd} pwl(0 0 {ramp} {range*vdd})
+vtrim4 trim4_src 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vtrim3 trim3_src 0 0
+vtrim2 trim2_src 0 0
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(alarm) v(vdd)
+
+foreach threshold 85 125
+  if $threshold = 125
+    alterparam range=1
+    reset
+  end
+  let first = $threshold - 35
+  let last = $threshold + 25
+
+  * this corner's set point, from a rising sweep that starts below the band
+  dc temp $&first $&last 0.05
+  let half = v(vdd)[0] / 2
+  meas dc setpoint when v(alarm)=$&half rise=1
+  let die = setpoint - 2
+  echo "band $threshold: set point $&setpoint C, power-up at $&die C"
+
+  dc temp $&first $&die 0.1
+  wrdata band_dc_$threshold v(alarm)
+  option temp=$&die
+  tran 20n 110u uic
+  wrdata band_$threshold v(alarm) v(vdd)
+end
+.endc
+.end

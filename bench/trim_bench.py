@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+"""Trim search on the whole circuit, then the trimmed trip points.
+
+The search is the test program's: power-up at the trim temperature with
+code 16 and 1.8 V, RANGE high at code 0 for one dwell, RANGE low at code 0
+for one dwell, then one code a dwell until ALARM rises. The trimmed part is
+then swept in temperature at the corner's supply, in both ranges.
+
+Both decks include the same header and netlists, so a mismatch sample draws
+the same devices in both.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+TRIM_VDD = 1.8
+RAMP = 10e-6
+SETTLE = 100e-6
+DWELL = 45e-6
+START_CODE = 16
+THRESHOLDS = (85, 125)
+SWEEPS = {85: (55, 110), 125: (95, 150)}
+SPAN_SWEEP = (40, 160)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def sequence():
+    """(start time, code, range) of every step after power-up."""
+    steps = [(0.0, START_CODE, 0), (SETTLE, 0, 1), (SETTLE + DWELL, 0, 0)]
+    for code in range(1, 32):
+        steps.append((SETTLE + (code + 1) * DWELL, code, 0))
+    return steps
+
+
+def stop_time():
+    return SETTLE + 33 * DWELL
+
+
+def bit_pwl(steps, value_of, high, edge=1e-9):
+    """PWL points for one logic input; the supply ramp lifts the first level."""
+    level = high * value_of(steps[0])
+    points = [(0.0, 0.0), (RAMP, level)]
+    for step in steps[1:]:
+        new = high * value_of(step)
+        if new != level:
+            points += [(step[0], level), (step[0] + edge, new)]
+            level = new
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def bit_sources(steps, vdd):
+    lines = []
+    for bit in range(4, -1, -1):
+        pwl = bit_pwl(steps, lambda step, b=bit: (step[1] >> b) & 1, vdd)
+        lines.append(f"vtrim{bit} trim{bit}_src 0 pwl({pwl})")
+    lines.append(f"vrange range_src 0 pwl({bit_pwl(steps, lambda step: step[2], vdd)})")
+    return "\n".join(lines)
+
+
+def includes(header, netlist):
+    return "\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'netlist' / 'hohta.spice'}",
+        f".include {ROOT / 'bench' / 'harness.spice'}",
+    ])
+
+
+def search_deck(header, netlist, die):
+    steps = sequence()
+    return f"""hohta trim search at {die} C and {TRIM_VDD} V
+{includes(header, netlist)}
+
+vdd vdd 0 pwl(0 0 {RAMP} {TRIM_VDD})
+vref vref_src 0 pwl(0 0 {RAMP} 1.2)
+{bit_sources(steps, TRIM_VDD)}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(trim0_src) v(range_src)
+option temp={die}
+stop when v(alarm) > {0.8 * TRIM_VDD}
+tran 50n {stop_time():.9g} 0 0.5u uic
+wrdata search v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(trim0_src) v(range_src)
+.endc
+.end
+"""
+
+
+def sweep_deck(header, netlist, code, vdd):
+    bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 {vdd if (code >> bit) & 1 else 0}"
+                     for bit in range(4, -1, -1))
+    sweeps = []
+    for index, threshold in enumerate(THRESHOLDS):
+        first, last = SWEEPS[threshold]
+        sweeps.append(f"alterparam range={index}\nreset\n"
+                      f"dc temp {first} {last} 0.05\nwrdata trimmed_{threshold} v(alarm)")
+    return f"""hohta trimmed trip points at code {code}, {vdd} V
+{includes(header, netlist)}
+.param range=0
+
+vdd vdd 0 {vdd}
+vref vref_src 0 1.2
+vrange range_src 0 {{range*{vdd}}}
+{bits}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(alarm)
+{chr(10).join(sweeps)}
+.endc
+.end
+"""
+
+
+def span_deck(header, netlist, vdd):
+    """Diode voltage over temperature and the set tap of every code in both ranges."""
+    lines = []
+    for index, threshold in enumerate(THRESHOLDS):
+        lines.append(f"option temp={threshold}")
+        lines.append(f"alter vrange dc={index * vdd}")
+        for code in range(32):
+            for bit in range(5):
+                lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}")
+            lines.append("op")
+            lines.append(f'echo "tap {threshold} {code} $&v(xdut.vset) $&v(xdut.vclr)"')
+    bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 0" for bit in range(4, -1, -1))
+    first, last = SPAN_SWEEP
+    return f"""hohta trim reach and step at {vdd} V
+{includes(header, netlist)}
+
+vdd vdd 0 {vdd}
+vref vref_src 0 1.2
+vrange range_src 0 0
+{bits}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(xdut.vbe) v(xdut.vset)
+dc temp {first} {last} 0.5
+wrdata diode v(xdut.vbe)
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
+def read_taps(log):
+    """Set and clear taps from the span deck's `tap THRESHOLD CODE VSET VCLR` lines."""
+    taps = {threshold: {} for threshold in THRESHOLDS}
+    for line in Path(log).read_text().splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "tap":
+            try:
+                threshold, code = int(words[1]), int(words[2])
+                taps.setdefault(threshold, {})[code] = (float(words[3]), float(words[4]))
+            except ValueError:
+                raise measure.MeasureError(f"unreadable tap line: {line}") from None
+    for threshold in THRESHOLDS:
+        if sorted(taps[threshold]) != list(range(32)):
+            raise measure.MeasureError(f"taps of the {threshold} C range are incomplete")
+    return taps
+
+
+def trip_temperatures(temperature, diode, volts):
+    """Where the diode voltage, falling with temperature, meets each tap."""
+    order = np.argsort(diode)
+    if np.any(np.diff(diode[np.argsort(temperature)]) >= 0):
+        raise measure.MeasureError("diode voltage does not fall with temperature")
+    result = []
+    for value in volts:
+        if not diode.min() <= value <= diode.max():
+            raise measure.MeasureError(f"tap at {value:.4f} V is outside the diode sweep")
+        result.append(float(np.interp(value, diode[order], temperature[order])))
+    return result
+
+
+def reach(temperature, diode, taps):
+    """Reach of the trim on each side of code 16, its largest and smallest step,
+    and the clear offset in units of the set taps' own step."""
+    figures = {}
+    steps = []
+    offsets = []
+    for threshold in THRESHOLDS:
+        sets = [taps[threshold][code][0] for code in range(32)]
+        clears = [taps[threshold][code][1] for code in range(32)]
+        trips = trip_temperatures(temperature, diode, sets)
+        figures[f"reach{threshold}_hot_c"] = trips[0] - trips[16]
+        figures[f"reach{threshold}_cool_c"] = trips[16] - trips[31]
+        steps += [earlier - later for earlier, later in zip(trips, trips[1:])]
+        unit = (sets[31] - sets[0]) / 31
+        offsets += [(clear - level) / unit for level, clear in zip(sets, clears)]
+    figures["step_max_c"] = max(steps)
+    figures["step_min_c"] = min(steps)
+    figures["clear_units_min"] = min(offsets)
+    figures["clear_units_max"] = max(offsets)
+    return figures
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed on {deck.name}, see {log.name}")
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError(f"not set: {' '.join(missing)}")
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            Path(os.environ["SIGNOFF_DIR"]).resolve(),
+            float(os.environ["SIGNOFF_VDD"]))
+
+
+def search(folder, header, netlist, die):
+    run_ngspice(folder, "search", search_deck(header, netlist, die))
+    names = ["time", "v(alarm)", "v(range_src)"] + [f"v(trim{bit}_src)" for bit in range(4, -1, -1)]
+    wave = measure.read_table(folder / "search", names)
+    bits = [wave[f"v(trim{bit}_src)"] for bit in range(4, -1, -1)]
+    return measure.pick_code(wave["time"], wave["v(alarm)"], bits, wave["v(range_src)"], TRIM_VDD)
+
+
+def trimmed_errors(folder, header, netlist, code, vdd):
+    run_ngspice(folder, "sweep", sweep_deck(header, netlist, code, vdd))
+    errors = {}
+    for threshold in THRESHOLDS:
+        sweep = measure.read_table(folder / f"trimmed_{threshold}", ["temp-sweep", "v(alarm)"])
+        trip = measure.trip_point(sweep["temp-sweep"], sweep["v(alarm)"], vdd, rising=True)
+        errors[threshold] = trip - threshold
+    return errors
+
+
+def span(folder, header, netlist, vdd):
+    run_ngspice(folder, "span", span_deck(header, netlist, vdd))
+    diode = measure.read_table(folder / "diode", ["temp-sweep", "v(xdut.vbe)"])
+    return reach(diode["temp-sweep"], diode["v(xdut.vbe)"], read_taps(folder / "span.log"))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--die", type=float, default=85.0, help="die temperature of the search (C)")
+    parser.add_argument("--search-only", action="store_true", help="print the code and stop")
+    arguments = parser.parse_args(argv[1:])
+    try:
+        header, netlist, folder, vdd = environment()
+        code = search(folder, header, netlist, arguments.die)
+        print(f"code = {code}")
+        if not arguments.search_only:
+            for threshold, error in trimmed_errors(folder, header, netlist, code, vdd).items():
+                print(f"err{threshold}_c = {error:.6g}")
+            for name, value in span(folder, header, netlist, vdd).items():
+                print(f"{name} = {value:.6g}")
+    except measure.MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

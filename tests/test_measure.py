@@ -1,0 +1,356 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def step_wave(times, edges, start_high=False):
+    """Logic waveform with ideal 1 ns edges at the given times."""
+    t, y = [times[0]], [VDD if start_high else 0.0]
+    level = y[0]
+    for edge in edges:
+        t += [edge - 0.5e-9, edge + 0.5e-9]
+        y += [level, VDD - level]
+        level = VDD - level
+    t.append(times[1])
+    y.append(level)
+    return np.array(t), np.array(y)
+
+
+# reading
+
+def test_read_table_reads_named_columns():
+    table = measure.read_table(CASES / "wrdata_sweep", ["temp-sweep", "v(alarm)"])
+    assert table["temp-sweep"][0] == pytest.approx(84.9)
+    assert table["v(alarm)"][-1] == pytest.approx(1.8)
+
+
+def test_read_table_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_table(tmp_path / "absent", ["time"])
+
+
+def test_read_table_garbled_number_fails():
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.read_table(CASES / "wrdata_garbled", ["temp-sweep", "v(alarm)"])
+
+
+def test_read_table_missing_column_fails():
+    with pytest.raises(MeasureError, match="no column"):
+        measure.read_table(CASES / "wrdata_sweep", ["time"])
+
+
+def test_read_table_short_row_fails(tmp_path):
+    path = tmp_path / "short"
+    path.write_text("time v(alarm)\n0 0\n1e-6\n2e-6 1.8\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ["time", "v(alarm)"])
+
+
+# edges
+
+def test_logic_edges_times_and_directions():
+    t, y = step_wave((0, 10e-6), [2e-6, 5e-6])
+    edges = measure.logic_edges(t, y, VDD)
+    assert [direction for _, direction in edges] == [1, -1]
+    assert edges[0][0] == pytest.approx(2e-6, abs=1e-9)
+    assert edges[1][0] == pytest.approx(5e-6, abs=1e-9)
+
+
+def test_ripple_about_one_threshold_is_no_edge():
+    t = np.linspace(0, 1e-3, 2001)
+    y = 0.5 * VDD + 0.1 * np.sin(2 * np.pi * 1e5 * t)
+    y[0] = 0.0
+    assert measure.logic_edges(t, y, VDD) == []
+
+
+# trip points
+
+def sweep(threshold, rising):
+    temperature = np.arange(70, 100.001, 0.05) if rising else np.arange(100, 69.999, -0.05)
+    alarm = np.where(temperature >= threshold, VDD, 0.0)
+    return temperature, alarm
+
+
+def test_trip_point_rising_and_falling():
+    temperature, alarm = sweep(85.3, rising=True)
+    assert measure.trip_point(temperature, alarm, VDD, rising=True) == pytest.approx(85.3, abs=0.05)
+    temperature, alarm = sweep(79.1, rising=False)
+    assert measure.trip_point(temperature, alarm, VDD, rising=False) == pytest.approx(79.1, abs=0.05)
+
+
+def test_trip_point_wrong_start_fails():
+    temperature, alarm = sweep(60, rising=True)
+    with pytest.raises(MeasureError, match="starts high"):
+        measure.trip_point(temperature, alarm, VDD, rising=True)
+
+
+def test_trip_point_missing_edge_fails():
+    temperature = np.arange(70, 100, 0.05)
+    with pytest.raises(MeasureError, match="no edge"):
+        measure.trip_point(temperature, np.zeros_like(temperature), VDD, rising=True)
+
+
+def test_trip_point_swapped_direction_fails():
+    temperature = np.arange(70, 100, 0.05)
+    alarm = np.where(temperature < 90, 0.0, VDD)
+    with pytest.raises(MeasureError):
+        measure.trip_point(temperature, alarm, VDD, rising=False)
+
+
+# chatter
+
+def test_edges_in_window_counts_only_inside():
+    t, y = step_wave((0, 1e-3), [50e-6, 60e-6, 400e-6, 420e-6, 430e-6])
+    assert measure.edges_in_window(t, y, VDD, 100e-6, 900e-6, "low") == 3
+    assert measure.edges_in_window(t, y, VDD, 100e-6, 405e-6, "low") == 1
+
+
+def test_edges_in_window_wrong_start_fails():
+    t, y = step_wave((0, 1e-3), [50e-6, 400e-6])
+    with pytest.raises(MeasureError, match="high when the window opens"):
+        measure.edges_in_window(t, y, VDD, 100e-6, 900e-6, "low")
+
+
+def test_window_marker():
+    t = np.linspace(0, 1e-3, 1001)
+    marker = ((t > 100e-6) & (t < 900e-6)).astype(float)
+    start, stop = measure.window(t, marker)
+    assert start == pytest.approx(101e-6)
+    assert stop == pytest.approx(899e-6)
+    with pytest.raises(MeasureError):
+        measure.window(t, np.zeros_like(t))
+
+
+# response
+
+def test_delay_known_answer_both_directions():
+    t, y = step_wave((0, 100e-6), [61.5e-6])
+    assert measure.delay(t, y, VDD, 60e-6, rising=True) == pytest.approx(1.5e-6, abs=2e-9)
+    t, y = step_wave((0, 100e-6), [63e-6], start_high=True)
+    assert measure.delay(t, y, VDD, 60e-6, rising=False) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_delay_wrong_state_or_missing_edge_fails():
+    t, y = step_wave((0, 100e-6), [61.5e-6])
+    with pytest.raises(MeasureError, match="is low at the step"):
+        measure.delay(t, y, VDD, 60e-6, rising=False)
+    t, y = step_wave((0, 100e-6), [])
+    with pytest.raises(MeasureError, match="never switched"):
+        measure.delay(t, y, VDD, 60e-6, rising=True)
+
+
+def test_step_time_of_the_stimulus():
+    t = np.array([0, 60e-6, 60.01e-6, 100e-6])
+    assert measure.step_time(t, np.array([0, 0, 1, 1.0])) == pytest.approx(60.005e-6)
+    assert measure.step_time(t, np.array([2e-7, 2e-7, -1e-7, -1e-7])) == pytest.approx(60.005e-6)
+    with pytest.raises(MeasureError):
+        measure.step_time(t, np.zeros(4))
+
+
+# start-up
+
+def test_startup_low_part_with_a_pulse():
+    t, y = step_wave((0, 110e-6), [30e-6, 32e-6])
+    settle, pulses = measure.startup(t, y, VDD, 10e-6, expect_high=False)
+    assert pulses == 1
+    assert settle == pytest.approx(22e-6, abs=2e-9)
+
+
+def test_startup_clean_low_part_settles_at_once():
+    t, y = step_wave((0, 110e-6), [])
+    assert measure.startup(t, y, VDD, 10e-6, expect_high=False) == (0.0, 0)
+
+
+def test_startup_high_part_and_its_dropout():
+    t, y = step_wave((0, 110e-6), [35e-6])
+    settle, pulses = measure.startup(t, y, VDD, 10e-6, expect_high=True)
+    assert (pulses, settle) == (0, pytest.approx(25e-6, abs=2e-9))
+    t, y = step_wave((0, 110e-6), [35e-6, 40e-6, 52e-6])
+    settle, pulses = measure.startup(t, y, VDD, 10e-6, expect_high=True)
+    assert (pulses, settle) == (1, pytest.approx(42e-6, abs=2e-9))
+
+
+def test_startup_wrong_final_state_fails():
+    t, y = step_wave((0, 110e-6), [35e-6])
+    with pytest.raises(MeasureError, match="ends high"):
+        measure.startup(t, y, VDD, 10e-6, expect_high=False)
+
+
+def test_supply_ramp_end():
+    t = np.linspace(0, 20e-6, 2001)
+    supply = np.minimum(t / 10e-6, 1.0) * VDD
+    assert measure.supply_ramp_end(t, supply) == pytest.approx(9.9e-6, abs=1e-8)
+
+
+# trim code pick
+
+def search_wave(flip_code, alarm_at_release=False):
+    """Sequence: RANGE high code 0, RANGE low code 0, then codes 1 to 31."""
+    dwell = 45e-6
+    t, code, rng = [], [], []
+    steps = [(0, 1), (0, 0)] + [(c, 0) for c in range(1, 32)]
+    for index, (value, high_range) in enumerate(steps):
+        for fraction in (0.001, 0.5, 0.999):
+            t.append((index + fraction) * dwell)
+            code.append(value)
+            rng.append(high_range)
+    t, code, rng = np.array(t), np.array(code), np.array(rng)
+    alarm = np.where((rng == 0) & (code >= flip_code), VDD, 0.0)
+    if alarm_at_release:
+        alarm[(rng == 0) & (code == 0)] = VDD
+    bits = [np.where((code >> bit) & 1, VDD, 0.0) for bit in range(4, -1, -1)]
+    return t, alarm, bits, rng * VDD
+
+
+def test_pick_code_known_answer():
+    assert measure.pick_code(*search_wave(12), VDD) == 12
+    assert measure.pick_code(*search_wave(3), VDD) == 3
+
+
+def test_pick_code_out_of_range_fails():
+    with pytest.raises(MeasureError, match="code 0"):
+        measure.pick_code(*search_wave(5, alarm_at_release=True), VDD)
+    with pytest.raises(MeasureError, match="no flip"):
+        measure.pick_code(*search_wave(40), VDD)
+
+
+def test_applied_code_reads_msb_first():
+    assert measure.applied_code([VDD, 0, 0, 0, 1.8], VDD) == 17
+    assert measure.applied_code([0, 0, 0, 0, VDD], VDD) == 1
+    with pytest.raises(MeasureError):
+        measure.applied_code([0.9, 0, 0, 0, 0], VDD)
+
+
+# supply current
+
+def test_average_of_a_known_waveform():
+    t = np.linspace(0, 1e-3, 1001)
+    y = 2e-6 + 1e-6 * (t > 0.5e-3)
+    assert measure.average(t, y, 0, 0.4e-3) == pytest.approx(2e-6)
+    assert measure.average(t, y, 0.6e-3, 1e-3) == pytest.approx(3e-6)
+
+
+def test_iq_figure_sums_both_supplies(tmp_path):
+    t = np.linspace(0, 200e-6, 401)
+    write_table(tmp_path / "iq", {"time": t, "i(vdd)": -5e-6 + 0 * t, "i(vref)": -2e-6 + 0 * t,
+                                  "v(window)": (t > 150e-6).astype(float)})
+    figures, errors = measure.figures_iq(tmp_path, VDD)
+    assert errors == []
+    assert figures["total_ua"] == pytest.approx(7.0)
+
+
+# whole benches
+
+def test_func_figures_from_files(tmp_path):
+    # sweep() works on a 70 to 100 C grid, so the 125 C case is built 40 C lower and shifted
+    for threshold, rise, fall in ((85, 85.4, 79.2), (125, 84.1, 78.0)):
+        temperature, alarm = sweep(rise, rising=True)
+        write_table(tmp_path / f"func_up_{threshold}", {"temp-sweep": temperature + threshold - 85,
+                                                         "v(alarm)": alarm})
+        temperature, alarm = sweep(fall, rising=False)
+        write_table(tmp_path / f"func_down_{threshold}", {"temp-sweep": temperature + threshold - 85,
+                                                           "v(alarm)": alarm})
+    figures, errors = measure.figures_func(tmp_path, VDD)
+    assert errors == []
+    assert figures["err85_c"] == pytest.approx(0.4, abs=0.05)
+    assert figures["hyst85_c"] == pytest.approx(6.2, abs=0.1)
+    assert figures["err125_c"] == pytest.approx(-0.9, abs=0.05)
+    assert figures["hyst125_c"] == pytest.approx(6.1, abs=0.1)
+
+
+def test_func_missing_range_fails_only_that_range(tmp_path):
+    temperature, alarm = sweep(85.4, rising=True)
+    write_table(tmp_path / "func_up_85", {"temp-sweep": temperature, "v(alarm)": alarm})
+    temperature, alarm = sweep(79.2, rising=False)
+    write_table(tmp_path / "func_down_85", {"temp-sweep": temperature, "v(alarm)": alarm})
+    figures, errors = measure.figures_func(tmp_path, VDD)
+    assert "err85_c" in figures and "err125_c" not in figures
+    assert len(errors) == 1 and "125 C" in errors[0]
+
+
+def test_main_fails_without_waveforms(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "chatter"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_main_fails_without_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["measure.py", "iq"]) == 1
+
+
+def test_format_figure_refuses_nan():
+    with pytest.raises(MeasureError):
+        measure.format_figure("err85_c", float("nan"))
+    assert measure.format_figure("edges85", 1) == "edges85 = 1"
+
+
+# re-arm
+
+def test_release_after_a_write():
+    t, y = step_wave((0, 160e-6), [40e-6, 104e-6])
+    assert measure.release(t, y, VDD, 100e-6) == pytest.approx(4e-6, abs=2e-9)
+
+
+def test_release_that_rises_again_fails():
+    t, y = step_wave((0, 160e-6), [40e-6, 104e-6, 110e-6])
+    with pytest.raises(MeasureError, match="rose again"):
+        measure.release(t, y, VDD, 100e-6)
+
+
+def test_release_from_a_low_start_fails():
+    t, y = step_wave((0, 160e-6), [])
+    with pytest.raises(MeasureError, match="is low at the step"):
+        measure.release(t, y, VDD, 100e-6)
+
+
+# supply dip
+
+def dip_supply(t):
+    supply = np.minimum(t / 10e-6, 1.0) * VDD
+    supply[(t > 150e-6) & (t < 154e-6)] = 1.1
+    return supply
+
+
+def dense_wave(edges, stop=300e-6):
+    t = np.linspace(0, stop, 30001)
+    edge_t, edge_y = step_wave((0, stop), edges)
+    return t, np.interp(t, edge_t, edge_y)
+
+
+def test_dip_recovery_known_answer():
+    t, y = dense_wave([40e-6, 151e-6, 190e-6])
+    assert measure.dip_recovery(t, y, dip_supply(t), VDD) == pytest.approx(36e-6, abs=0.1e-6)
+
+
+def test_dip_recovery_that_never_returns_fails():
+    t, y = dense_wave([40e-6, 151e-6])
+    with pytest.raises(MeasureError, match="does not come back"):
+        measure.dip_recovery(t, y, dip_supply(t), VDD)
+    t, y = dense_wave([])
+    with pytest.raises(MeasureError, match="not high before"):
+        measure.dip_recovery(t, y, dip_supply(t), VDD)
+
+
+def test_dip_window_needs_a_dip():
+    t = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(MeasureError, match="never dips"):
+        measure.dip_window(t, np.minimum(t / 10e-6, 1.0) * VDD, VDD)

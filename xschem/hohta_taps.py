@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Types out xschem/hohta_taps.sch, the tap string and its two 64:1 trees.
+
+The schematic is regular: one resistor vector for the string and one
+transistor vector for each tree level, so it is written by this script and
+committed beside it. Run `python3 xschem/hohta_taps.py` after changing a
+number below.
+"""
+
+import sys
+from pathlib import Path
+
+# string: identical res_high_po units from VSS (tap 0) to VREF (tap UNITS)
+UNITS = 680
+UNIT_LENGTH = 2.2
+
+# tap index of code 0 in each range, so that code 16 is the tap nearest the whole
+# circuit's simulated VBE at 85 C (0.5673 V) and at 125 C (0.4891 V), tt, 1.8 V
+BASE_85 = 306
+BASE_125 = 262
+
+# clear tap above the set tap: 12.3 mV, about 6 C
+HYSTERESIS_UNITS = 7
+
+CODES = 32
+LEVELS = 6
+TAP_CAP_SIDE = 23
+
+# select bits, least significant first: TRIM[0] .. TRIM[4], RANGE
+SELECT_INPUTS = ["TRIM[0]", "TRIM[1]", "TRIM[2]", "TRIM[3]", "TRIM[4]", "RANGE"]
+
+NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
+PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
+RES_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
+CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
+
+
+def leaf_taps(offset):
+    """Tap index of every leaf, leaf = RANGE * 32 + code."""
+    return [BASE_85 + offset + code for code in range(CODES)] + \
+           [BASE_125 + offset + code for code in range(CODES)]
+
+
+def check_plan():
+    taps = leaf_taps(0) + leaf_taps(HYSTERESIS_UNITS)
+    if min(taps) < 1 or max(taps) > UNITS - 1:
+        raise ValueError("a leaf falls outside the string")
+    if BASE_125 >= BASE_85:
+        raise ValueError("the 125 C taps must lie below the 85 C taps")
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}",
+                      "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def text(self, words, x, y):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def device(self, symbol, x, y, attributes, pins, nets):
+        self.lines.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}")
+        for pin, net in nets.items():
+            dx, dy = pins[pin]
+            self.label(x + dx, y + dy, net)
+
+    def port(self, kind, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+
+def bus(names):
+    return ",".join(names)
+
+
+def mos(kind, name, count, width, length):
+    model = "nfet_01v8" if kind == "n" else "pfet_01v8"
+    return (f"name={name}[{count - 1}:0] W={width} L={length} nf=1 mult=1 "
+            f"model={model} spiceprefix=X")
+
+
+def tree(sheet, prefix, output, taps, x0, y0):
+    """One 64:1 tree of transmission gates, leaves first."""
+    inputs = [f"T[{tap}]" for tap in taps]
+    for level in range(LEVELS):
+        count = len(inputs)
+        outputs = ([output] if count == 2 else
+                   [f"{prefix}{level + 1}[{index}]" for index in range(count // 2)])
+        # vector instances list their highest element first
+        order = list(reversed(range(count)))
+        drains = [inputs[index] for index in order]
+        sources = [outputs[index // 2] for index in order]
+        gate_n = [f"SEL[{level}]" if index % 2 else f"SELB[{level}]" for index in order]
+        gate_p = [f"SELB[{level}]" if index % 2 else f"SEL[{level}]" for index in order]
+
+        x = x0 + 300 * level
+        sheet.device("nfet_01v8", x, y0, mos("n", f"M{prefix}N{level}", count, 0.42, 0.15),
+                     NMOS_PINS, {"D": bus(drains), "G": bus(gate_n), "S": bus(sources), "B": "VSS"})
+        sheet.device("pfet_01v8", x, y0 + 200, mos("p", f"M{prefix}P{level}", count, 0.42, 0.15),
+                     PMOS_PINS, {"D": bus(drains), "G": bus(gate_p), "S": bus(sources), "B": "VDD"})
+        inputs = outputs
+
+
+def build():
+    check_plan()
+    sheet = Sheet()
+    sheet.text("typed out by xschem/hohta_taps.py: change the script, not this file", -400, -480)
+
+    sheet.port("iopin", -400, -400, "VDD")
+    sheet.port("iopin", -400, -360, "VSS")
+    sheet.port("iopin", -400, -320, "VREF")
+    sheet.port("ipin", -400, -280, "TRIM[4:0]")
+    sheet.port("ipin", -400, -240, "RANGE")
+    sheet.port("opin", -400, -200, "VSET")
+    sheet.port("opin", -400, -160, "VCLR")
+
+    # tap string
+    top = UNITS - 1
+    sheet.device("res_high_po_1p41", -200, 0,
+                 f"name=R[{top}:0] L={UNIT_LENGTH} model=res_high_po_1p41 spiceprefix=X mult=1",
+                 RES_PINS, {"P": f"VREF,T[{top}:1]", "M": f"T[{top}:1],VSS", "B": "VSS"})
+    sheet.text(f"{UNITS} identical units, about 2.2 uA from VREF", -180, -60)
+    sheet.text(f"one unit is 1/{UNITS} of VREF, {1200 / UNITS:.2f} mV, "
+               "0.85 to 0.95 C of diode voltage", -180, -40)
+
+    # select drives
+    selects = list(reversed(SELECT_INPUTS))
+    sheet.device("nfet_01v8", 0, -300, mos("n", "MIN", LEVELS, 0.42, 0.15), NMOS_PINS,
+                 {"D": f"SELB[{LEVELS - 1}:0]", "G": bus(selects), "S": "VSS", "B": "VSS"})
+    sheet.device("pfet_01v8", 0, -200, mos("p", "MIP", LEVELS, 0.84, 0.15), PMOS_PINS,
+                 {"D": f"SELB[{LEVELS - 1}:0]", "G": bus(selects), "S": "VDD", "B": "VDD"})
+    sheet.device("nfet_01v8", 200, -300, mos("n", "MBN", LEVELS, 0.42, 0.15), NMOS_PINS,
+                 {"D": f"SEL[{LEVELS - 1}:0]", "G": f"SELB[{LEVELS - 1}:0]", "S": "VSS", "B": "VSS"})
+    sheet.device("pfet_01v8", 200, -200, mos("p", "MBP", LEVELS, 0.84, 0.15), PMOS_PINS,
+                 {"D": f"SEL[{LEVELS - 1}:0]", "G": f"SELB[{LEVELS - 1}:0]", "S": "VDD", "B": "VDD"})
+    sheet.text("two minimum inverters a bit make both gate drives", 20, -340)
+
+    # trees
+    tree(sheet, "S", "VSET", leaf_taps(0), 400, 0)
+    tree(sheet, "C", "VCLR", leaf_taps(HYSTERESIS_UNITS), 400, 600)
+    sheet.text("minimum gates: no dc current flows, so on-resistance moves no tap", 420, -60)
+
+    # tap capacitors
+    side = TAP_CAP_SIDE
+    sheet.device("cap_mim_m3_1", 2400, 0,
+                 f"name=CSET W={side} L={side} MF=1 model=cap_mim_m3_1 spiceprefix=X",
+                 CAP_PINS, {"c0": "VSET", "c1": "VSS"})
+    sheet.device("cap_mim_m3_1", 2400, 600,
+                 f"name=CCLR W={side} L={side} MF=1 model=cap_mim_m3_1 spiceprefix=X",
+                 CAP_PINS, {"c0": "VCLR", "c1": "VSS"})
+    sheet.text("1.07 pF holds the tap while gates switch", 2420, -40)
+    sheet.text("1.07 pF holds the tap while gates switch", 2420, 560)
+
+    return "\n".join(sheet.lines) + "\n"
+
+
+def main():
+    target = Path(__file__).with_suffix(".sch")
+    target.write_text(build())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
