@@ -22,7 +22,8 @@ netlists: .spiceinit $(NETLISTS)
 .spiceinit:
 	printf 'setcs sourcepath = ( $$sourcepath %s/sky130A/libs.tech/combined )\nset num_threads=1\n' $(PDK_ROOT) > $@
 
-xschem/hohta_taps.sch: xschem/hohta_taps.py
+# schematics typed out by their scripts
+xschem/%.sch: xschem/%.py
 	python3 $<
 
 build/netlist/%.spice: xschem/%.sch

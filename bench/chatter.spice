@@ -28,7 +28,7 @@ rwindow window 0 1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(window)
+save v(alarm) v(window) v(xdut.vbe) v(xdut.vset) v(vref_src)
 
 foreach case 85 125
   if $case = 125
@@ -50,6 +50,7 @@ foreach case 85 125
   alterparam vhigh = $&high
   alterparam ripple = $&ripple
   reset
+  option temp=$case
 
   * released first: VCLR lies below VBE at the start
   tran 0.2u 1.12m 0 0.5u

@@ -11,7 +11,16 @@ rtrim0 trim0_src trim0 1k
 
 xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 range alarm hohta
 
+* trapezoidal integration rings on the re-arm timer node and opens false windows
+.options method=gear
+
 * inv_1-sized load and 20 fF of wire
 xloadn alarm_load alarm 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xloadp alarm_load alarm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_alarm alarm 0 20f
+
+* signoff runs ngspice in HSPICE compatibility, where a temperature sweep solves every
+* point afresh and forgets which side of the hysteresis it came from; this nodeset
+* carries that history (state 0 on the way up, 1 on the way down)
+.param state=0
+.nodeset v(xdut.out)={state*vdd} v(alarm)={state*vdd}

@@ -202,6 +202,29 @@ def dip_recovery(t, alarm, supply, vdd):
     return max(0.0, rises[-1] - end)
 
 
+def windows(t, arm, inputs, vdd):
+    """Length of the re-arm window that each input edge opens.
+
+    Every edge of every input must pull the arm signal low within 1 us, and
+    the window lasts until arm is high again. An edge that opens no window,
+    or a window with no edge before it, is a failure.
+    """
+    edges = sorted(where for signal in inputs for where, _ in logic_edges(t, signal, vdd))
+    if state_at(t, arm, vdd, t[0]) != "high":
+        raise MeasureError("the window is open before the first edge")
+    arm_edges = logic_edges(t, arm, vdd)
+    opens = [where for where, direction in arm_edges if direction < 0]
+    closes = [where for where, direction in arm_edges if direction > 0]
+    if len(opens) != len(edges) or len(closes) != len(edges):
+        raise MeasureError(f"{len(edges)} input edges opened {len(opens)} windows")
+    lengths = []
+    for edge, opened, closed in zip(edges, opens, closes):
+        if not edge <= opened <= edge + 1e-6 or closed <= opened:
+            raise MeasureError(f"the window at {opened:g} does not follow the edge at {edge:g}")
+        lengths.append(closed - edge)
+    return lengths
+
+
 def applied_code(bits, vdd):
     """Trim code from the five bit voltages, TRIM[4] first."""
     code = 0
@@ -387,7 +410,16 @@ def figures_range(folder, vdd):
     return figures, errors
 
 
+def figures_window(folder, vdd):
+    names = ["v(trim0_src)", "v(trim1_src)", "v(trim2_src)", "v(trim3_src)", "v(trim4_src)",
+             "v(range_src)"]
+    wave = read_table(folder / "window", ["time", "v(xdut.xcomp.arm)"] + names)
+    lengths = windows(wave["time"], wave["v(xdut.xcomp.arm)"], [wave[name] for name in names], vdd)
+    return {"shortest_us": 1e6 * min(lengths), "longest_us": 1e6 * max(lengths)}, []
+
+
 BENCHES = {
+    "window": figures_window,
     "dip": figures_dip,
     "range": figures_range,
     "rearm": figures_rearm,

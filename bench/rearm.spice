@@ -24,7 +24,7 @@ vtrim0 trim0_src 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(range_src) v(trim3_src)
+save v(alarm) v(vdd) v(range_src) v(trim3_src)
 
 * RANGE 0 to 1 one degree below this corner's 125 C set point
 alterparam range=1
@@ -33,28 +33,31 @@ dc temp 95 150 0.05
 let half = v(vdd)[0] / 2
 meas dc setpoint when v(alarm)=$&half rise=1
 let die = setpoint - 1
-echo "range write: 125 C set point $&setpoint C, die at $&die C"
+set die = "$&die"
+echo "range write: 125 C set point $&setpoint C, die at $die C"
 alterparam range=0
 alterparam range_step=1
 reset
-option temp=$&die
+option temp=$die
 tran 20n 160u 0 0.2u uic
 wrdata rearm_range v(alarm) v(range_src)
 
-* code 16 to 8 two degrees below the set point of code 8, inside its band
+* code 16 to 8 one degree below the set point of code 8, inside its band
 alterparam range_step=0
 alterparam high4=0
 alterparam high3=1
 reset
 dc temp 55 120 0.05
+let half = v(vdd)[0] / 2
 meas dc setpoint when v(alarm)=$&half rise=1
-let die = setpoint - 2
-echo "trim write: code 8 set point $&setpoint C, die at $&die C"
+let die = setpoint - 1
+set die = "$&die"
+echo "trim write: code 8 set point $&setpoint C, die at $die C"
 alterparam high4=1
 alterparam high3=0
 alterparam trim_step=1
 reset
-option temp=$&die
+option temp=$die
 tran 20n 160u 0 0.2u uic
 wrdata rearm_trim v(alarm) v(trim3_src)
 .endc

@@ -29,7 +29,7 @@ rstep step 0 1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(step)
+save v(alarm) v(step) v(xdut.vbe) v(xdut.vset) v(xdut.vclr) v(vref_src)
 
 foreach threshold 85 125
   if $threshold = 125
@@ -37,50 +37,70 @@ foreach threshold 85 125
   end
   alterparam itest = 0
   reset
+
+  * diode voltage, one degree of it, and the tap ratios at this temperature
   let above = $threshold + 1
   option temp=$&above
   op
-  let vbe_above = v(xdut.vbe)
+  let value = v(xdut.vbe)
+  set vbe_above = "$&value"
   option temp=$threshold
   op
-  let vbe = v(xdut.vbe)
-  let set_ratio = v(xdut.vset) / v(vref_src)
-  let clear_ratio = v(xdut.vclr) / v(vref_src)
-  let degree = vbe - vbe_above
+  let value = v(xdut.vbe)
+  set vbe = "$&value"
+  let value = v(xdut.vset) / v(vref_src)
+  set set_ratio = "$&value"
+  let value = v(xdut.vclr) / v(vref_src)
+  set clear_ratio = "$&value"
+  let value = $vbe - $vbe_above
+  set degree = "$&value"
 
-  * current for a 2 C step, linear estimate then one correction
+  * current for a 2 C step, a linear estimate and one correction each way
   alterparam itest = 50n
   reset
+  option temp=$threshold
   op
-  let current = 50e-9 * 2 * degree / (vbe - v(xdut.vbe))
-  alterparam itest = $&current
+  let value = 50e-9 * 2 * $degree / ($vbe - v(xdut.vbe))
+  set pull = "$&value"
+  alterparam itest = $pull
   reset
+  option temp=$threshold
   op
-  let current = current * 2 * degree / (vbe - v(xdut.vbe))
-  let push = -current
-  alterparam itest = $&push
+  let value = $pull * 2 * $degree / ($vbe - v(xdut.vbe))
+  set pull = "$&value"
+  let value = -$pull
+  set push = "$&value"
+  alterparam itest = $push
   reset
+  option temp=$threshold
   op
-  let push = push * 2 * degree / (v(xdut.vbe) - vbe)
+  let value = $push * 2 * $degree / (v(xdut.vbe) - $vbe)
+  set push = "$&value"
 
   * assert: released first, then 1 C short of the set point
-  let start = (vbe - 0.040) / set_ratio
-  let hold = (vbe - degree) / set_ratio
+  let value = ($vbe - 0.040) / $set_ratio
+  set start = "$&value"
+  let value = ($vbe - $degree) / $set_ratio
+  set hold = "$&value"
   alterparam itest = 0
-  alterparam istep = $&current
-  alterparam vstart = $&start
-  alterparam vhold = $&hold
+  alterparam istep = $pull
+  alterparam vstart = $start
+  alterparam vhold = $hold
   reset
+  option temp=$threshold
   tran 20n 100u 0 0.2u
   wrdata response_assert_$threshold v(alarm) v(step)
 
   * release: alarm first, then 1 C short of the clear point
-  let start = (vbe + 0.040) / set_ratio
-  let hold = (vbe + degree) / clear_ratio
-  alterparam istep = $&push
-  alterparam vstart = $&start
-  alterparam vhold = $&hold
+  let value = ($vbe + 0.040) / $set_ratio
+  set start = "$&value"
+  let value = ($vbe + $degree) / $clear_ratio
+  set hold = "$&value"
+  alterparam istep = $push
+  alterparam vstart = $start
+  alterparam vhold = $hold
   reset
+  option temp=$threshold
   tran 20n 100u 0 0.2u
   wrdata response_release_$threshold v(alarm) v(step)
 

@@ -24,29 +24,25 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(alarm) v(vdd)
-let die = $temp
 
-* the state that die temperature and range set: a rising sweep from below the band
-let start = 50
-if die < start
-  let start = die
+* the state that die temperature and range set: a 1 C rising sweep from below the band
+* (or from above the set point) that ends on the die temperature
+let first = $temp - 40
+if first lt -41
+  let first = $temp - 1
 end
-dc temp $&start $&die 0.1
-wrdata startup_dc_85 v(alarm)
-option temp=$&die
-tran 20n 110u uic
-wrdata startup_85 v(alarm) v(vdd)
+set first = "$&first"
 
-alterparam range=1
-reset
-let start = 90
-if die < start
-  let start = die
+foreach threshold 85 125
+  if $threshold = 125
+    alterparam range=1
+  end
+  reset
+  dc temp $first $temp 1
+  wrdata startup_dc_$threshold v(alarm)
+  option temp=$temp
+  tran 20n 110u uic
+  wrdata startup_$threshold v(alarm) v(vdd)
 end
-dc temp $&start $&die 0.1
-wrdata startup_dc_125 v(alarm)
-option temp=$&die
-tran 20n 110u uic
-wrdata startup_125 v(alarm) v(vdd)
 .endc
 .end

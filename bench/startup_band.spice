@@ -27,21 +27,26 @@ save v(alarm) v(vdd)
 foreach threshold 85 125
   if $threshold = 125
     alterparam range=1
-    reset
   end
+  reset
   let first = $threshold - 35
   let last = $threshold + 25
+  set first = "$&first"
+  set last = "$&last"
 
   * this corner's set point, from a rising sweep that starts below the band
-  dc temp $&first $&last 0.05
+  dc temp $first $last 0.05
   let half = v(vdd)[0] / 2
   meas dc setpoint when v(alarm)=$&half rise=1
   let die = setpoint - 2
-  echo "band $threshold: set point $&setpoint C, power-up at $&die C"
+  let below = die - 30
+  set die = "$&die"
+  set below = "$&below"
+  echo "band $threshold: set point $&setpoint C, power-up at $die C"
 
-  dc temp $&first $&die 0.1
+  dc temp $below $die 1
   wrdata band_dc_$threshold v(alarm)
-  option temp=$&die
+  option temp=$die
   tran 20n 110u uic
   wrdata band_$threshold v(alarm) v(vdd)
 end

@@ -90,7 +90,7 @@ set wr_vecnames
 set wr_singlescale
 save v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(trim0_src) v(range_src)
 option temp={die}
-stop when v(alarm) > {0.8 * TRIM_VDD}
+stop when time > {SETTLE + DWELL:.9g} when v(alarm) > {0.8 * TRIM_VDD}
 tran 50n {stop_time():.9g} 0 0.5u uic
 wrdata search v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(trim0_src) v(range_src)
 .endc
@@ -104,8 +104,17 @@ def sweep_deck(header, netlist, code, vdd):
     sweeps = []
     for index, threshold in enumerate(THRESHOLDS):
         first, last = SWEEPS[threshold]
-        sweeps.append(f"alterparam range={index}\nreset\n"
-                      f"dc temp {first} {last} 0.05\nwrdata trimmed_{threshold} v(alarm)")
+        sweeps.append(f"""alterparam range={index}
+reset
+dc temp {first} {last} 1
+let half = v(vdd)[0] / 2
+let below_set = {first} + mean(v(alarm) lt half) * length(v(alarm))
+let fine_first = below_set - 3
+let fine_last = below_set + 1
+set fine_first = "$&fine_first"
+set fine_last = "$&fine_last"
+dc temp $fine_first $fine_last 0.05
+wrdata trimmed_{threshold} v(alarm)""")
     return f"""hohta trimmed trip points at code {code}, {vdd} V
 {includes(header, netlist)}
 .param range=0
@@ -119,7 +128,7 @@ vrange range_src 0 {{range*{vdd}}}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm)
+save v(alarm) v(vdd)
 {chr(10).join(sweeps)}
 .endc
 .end
@@ -151,7 +160,7 @@ vrange range_src 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xdut.vbe) v(xdut.vset)
+save v(xdut.vbe) v(xdut.vset) v(xdut.vclr)
 dc temp {first} {last} 0.5
 wrdata diode v(xdut.vbe)
 {chr(10).join(lines)}

@@ -354,3 +354,43 @@ def test_dip_window_needs_a_dip():
     t = np.linspace(0, 300e-6, 3001)
     with pytest.raises(MeasureError, match="never dips"):
         measure.dip_window(t, np.minimum(t / 10e-6, 1.0) * VDD, VDD)
+
+
+# re-arm window
+
+def window_case(lengths, skip=None):
+    t = np.linspace(0, 300e-6, 30001)
+    edge_times = [20e-6 + 50e-6 * k for k in range(len(lengths))]
+    inputs = [np.interp(t, *step_wave((0, 300e-6), edge_times[0::2])),
+              np.interp(t, *step_wave((0, 300e-6), edge_times[1::2]))]
+    arm_edges = []
+    for k, (edge, length) in enumerate(zip(edge_times, lengths)):
+        if k != skip:
+            arm_edges += [edge + 0.2e-6, edge + length]
+    arm = np.interp(t, *step_wave((0, 300e-6), arm_edges, start_high=True))
+    return t, arm, inputs
+
+
+def test_windows_known_lengths():
+    t, arm, inputs = window_case([9e-6, 12e-6, 7e-6, 10e-6])
+    lengths = measure.windows(t, arm, inputs, VDD)
+    assert lengths == pytest.approx([9e-6, 12e-6, 7e-6, 10e-6], abs=0.05e-6)
+
+
+def test_an_edge_without_a_window_fails():
+    t, arm, inputs = window_case([9e-6, 12e-6, 7e-6, 10e-6], skip=2)
+    with pytest.raises(MeasureError, match="4 input edges opened 3 windows"):
+        measure.windows(t, arm, inputs, VDD)
+
+
+def test_window_figures_pick_shortest_and_longest_in_either_order(tmp_path):
+    for lengths in ([7e-6, 12e-6, 9e-6, 10e-6, 8e-6, 11e-6], [12e-6, 7e-6, 11e-6, 8e-6, 10e-6, 9e-6]):
+        t, arm, inputs = window_case(lengths)
+        columns = {"time": t, "v(xdut.xcomp.arm)": arm}
+        for k, name in enumerate(["v(trim0_src)", "v(trim1_src)", "v(trim2_src)", "v(trim3_src)",
+                                  "v(trim4_src)", "v(range_src)"]):
+            columns[name] = inputs[k] if k < 2 else 0 * t
+        write_table(tmp_path / "window", columns)
+        figures, _ = measure.figures_window(tmp_path, VDD)
+        assert figures["shortest_us"] == pytest.approx(7.0, abs=0.05)
+        assert figures["longest_us"] == pytest.approx(12.0, abs=0.05)

@@ -1,0 +1,110 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with its cause
+and the fix that is now in the design or the benches.
+
+Circuit
+-------
+
+Unit step too small for the cool-side reach
+   The plan's string of about 760 units gives 1.58 mV a unit. The kit's
+   pnp_05v5 at 1 uA falls by 1.96 to 2.07 mV/C between 60 and 140 C at every
+   process corner, so a unit was 0.77 to 0.80 C and 15 codes reached under
+   12 C. The string has 680 units (1.765 mV, 0.85 to 0.90 C at the
+   thresholds).
+
+Trip points off by 1 C and 2.5 C at typical
+   The taps were first placed from the diode at an ideal 1 uA. The bias
+   current rises with temperature, so the whole circuit's VBE was 1.5 mV
+   higher at 85 C and the range spacing was 44.4 units rather than 46. Code
+   16 now sits on the tap nearest the whole circuit's simulated VBE at 85 C
+   and 125 C (taps 322 and 278).
+
+Bias current of 2.4 uA at ff and 140 C
+   A pfet_01v8 of L = 0.15 um in the detector inverter leaked 25 to 230 nA
+   at 140 C. Logic PMOS in the bias block are L = 0.35 um, and no short lvt
+   PMOS is used in its timer.
+
+RDY rose during the supply ramp at ff and 140 C
+   The detector's copy device leaked enough to hold SENSE high, so the RDY
+   latch powered up set. A leakage sink (MLEAK) was added on SENSE, and the
+   latch is enabled only once the timer ramp is high.
+
+RDY rose 0.5 us after start at -40 C
+   A normal-threshold PMOS as the timer threshold never pulled WAIT high at a
+   supply near 1 V. It is a pfet_01v8_lvt W = 1 um, L = 4 um.
+
+Bias glitch of 14% at the RDY edge
+   WAIT falling coupled 20 mV into VBN through the sink's gate-drain
+   capacitance (W = 5 um, L = 4 um). The sink is W = 1 um, L = 1 um, and the
+   glitch is 0.1%.
+
+pfet_01v8_lvt has no model at L = 0.15 um
+   ngspice reports that it cannot find a valid model name. Every lvt PMOS is
+   at least 0.35 um long.
+
+Comparator output glitched at the trip
+   The second stage crossed a plain inverter slowly, so OUT sat near mid
+   supply and the hysteresis gates toggled three times within 10 ns. A
+   Schmitt stage follows the second stage.
+
+Input pair out of saturation at ff and 140 C
+   With a nfet_01v8 mirror (VGS 0.50 V) the lvt pair had about 0.1 V of VSD
+   at a 0.45 V input. The mirror is nfet_01v8_lvt.
+
+Comparator offset of 5.8 mV rms
+   The pair was 24 um2 and the mirror 8 um2. They are 48 um2 and 32 um2, and
+   a 40-sample run of the block gives 2.6 mV rms.
+
+Decision time close to 2 us
+   The second-stage device copied the 32 um2 mirror device, so its Miller
+   load slowed the first stage. It is W = 4 um, L = 4 um, which also keeps
+   the systematic offset under 0.22 mV because its length equals the
+   mirror's.
+
+Re-arm window of 6.7 us
+   A four-unit current stack into 0.55 pF was too short against the 6 us
+   minimum. Six units in series into a 17 um MIM give 11.4 us at typical.
+
+Benches
+-------
+
+Temperature sweeps slow under signoff
+   signoff starts ngspice in HSPICE compatibility (ngbehavior=hsa). A
+   temperature sweep of the whole circuit then takes about 0.2 s a point
+   instead of 10 ms. The func bench locates both edges with 1 C steps and
+   sweeps at 0.05 C only from 1 C below the clear point to 2 C above the set
+   point.
+
+Temperature sweeps lost the hysteresis under signoff
+   In that mode every point of a temperature sweep is solved afresh, so a
+   falling sweep released 4 C early and the set and clear points nearly met.
+   The harness carries a nodeset on OUT and ALARM, low for rising sweeps and
+   high for falling ones, which the deck switches with the parameter state.
+   Plain ngspice gives the same trip points with or without it.
+
+False re-arm windows
+   Trapezoidal integration rang on the re-arm timer node after a window
+   closed, which reopened the window without an input edge. The harness sets
+   gear integration, and each input edge then opens exactly one window.
+
+Temperature lost after reset
+   ngspice's reset restores the deck's own temperature, so the chatter and
+   response runs first ran at 27 C. Every deck sets the temperature again
+   after each reset.
+
+Values lost between analyses
+   A vector made with let belongs to the plot of the analysis that made it
+   and is gone in the next. Values that cross analyses are kept as ngspice
+   variables.
+
+meas on a falling sweep
+   meas gave 84.5 C for an edge near 73 C on a sweep with a negative step.
+   The decks count the states of a coarse sweep instead, and the fine edges
+   are found by bench/measure.py.
+
+Trim search stopped at power-up
+   At 85 C the part is in alarm with code 16 before the sequence starts, so
+   the stop on ALARM high ended the run at once. The stop condition also
+   needs the time to be past the first dwell.
