@@ -14,7 +14,7 @@ all: typical
 
 # whole circuit at typical: trip points, errors and hysteresis of both ranges
 typical: netlists
-	signoff sim $(CONFIG) func --corner tt
+	signoff sim $(CONFIG) func --corner tt --samples 0
 
 netlists: .spiceinit $(NETLISTS)
 
@@ -43,14 +43,14 @@ lock:
 review: review-trim review-dip review-range
 
 review-trim: netlists
-	signoff sim $(REVIEW) trim97 --corner tt
-	signoff sim $(REVIEW) trim73 --corner tt
+	signoff sim $(REVIEW) trim97 --corner tt --out build/signoff/review.trim97
+	signoff sim $(REVIEW) trim73 --corner tt --out build/signoff/review.trim73
 
 review-dip: netlists
-	signoff sim $(REVIEW) dip --corner tt
+	signoff sim $(REVIEW) dip --corner tt --out build/signoff/review.dip
 
 review-range: netlists
-	signoff sim $(REVIEW) range --corner tt
+	signoff sim $(REVIEW) range --corner tt --out build/signoff/review.range
 
 clean:
 	rm -rf build .spiceinit

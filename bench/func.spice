@@ -28,44 +28,42 @@ foreach threshold 85 125
   if $threshold = 125
     alterparam range=1
   end
+  alterparam state=0
   reset
   let low = $threshold - 35
   let high = $threshold + 25
   set low = "$&low"
   set high = "$&high"
 
-  * 1 C sweeps from outside the band locate both edges by counting states
+  * 1 C sweeps from outside the band bracket both edges: past the last low point
+  * on the way up, and past the last high point on the way down
   dc temp $low $high 1
   let half = v(vdd)[0] / 2
-  set half = "$&half"
-  let below_set = $low + mean(v(alarm) lt $half) * length(v(alarm))
-  set below_set = "$&below_set"
+  let index = vector(length(v(alarm)))
+  let past_set = $low + vecmax((v(alarm) lt half) * index) + 1
+  set past_set = "$&past_set"
   alterparam state=1
   reset
   dc temp $high $low -1
-  let below_clear = $high - mean(v(alarm) gt $half) * length(v(alarm))
-  set below_clear = "$&below_clear"
-  echo "coarse: set below $below_set, clear below $below_clear"
+  let half = v(vdd)[0] / 2
+  let index = vector(length(v(alarm)))
+  let past_clear = $high - vecmax((v(alarm) gt half) * index) - 1
+  set past_clear = "$&past_clear"
+  echo "coarse: set below $past_set, clear above $past_clear"
 
-  * fine sweeps over 4 C about each edge, on the branch that the coarse sweeps found:
-  * the nodeset holds a start inside the band on it, and the measurement checks it
-  let up_first = $below_set - 3
-  let up_last = $below_set + 1
-  let down_first = $below_clear + 3
-  let down_last = $below_clear - 1
-  set up_first = "$&up_first"
-  set up_last = "$&up_last"
-  set down_first = "$&down_first"
-  set down_last = "$&down_last"
+  * 0.05 C sweeps between 1 C beyond both brackets, each starting outside the band
+  let first = $past_clear - 1
+  let last = $past_set + 1
+  set first = "$&first"
+  set last = "$&last"
   alterparam state=0
   reset
-  dc temp $up_first $up_last 0.05
+  dc temp $first $last 0.05
   wrdata func_up_$threshold v(alarm)
   alterparam state=1
   reset
-  dc temp $down_first $down_last -0.05
+  dc temp $last $first -0.05
   wrdata func_down_$threshold v(alarm)
-  alterparam state=0
 end
 .endc
 .end

@@ -23,4 +23,5 @@ cwire_alarm alarm 0 20f
 * point afresh and forgets which side of the hysteresis it came from; this nodeset
 * carries that history (state 0 on the way up, 1 on the way down)
 .param state=0
-.nodeset v(xdut.out)={state*vdd} v(alarm)={state*vdd}
+.nodeset v(xdut.out)={state*vdd} v(alarm)={state*vdd} v(xdut.xcomp.st2)={state*vdd}
++ v(xdut.xcomp.outb)={(1-state)*vdd} v(xdut.xschmitt.x)={(1-state)*vdd}

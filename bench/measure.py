@@ -88,16 +88,29 @@ def state_at(x, y, vdd, at):
 
 
 def trip_point(temperature, alarm, vdd, rising):
-    """Temperature of ALARM's first edge in a sweep that starts outside the band."""
-    start = "low" if rising else "high"
+    """Trip temperature of a sweep that starts outside the band.
+
+    The trip is the last edge towards the state the sweep must end in: the
+    temperature past which ALARM keeps that state at every point. Plain
+    ngspice follows one branch and shows a single edge. In signoff's HSPICE
+    compatibility mode a point inside the band can fall to the other branch,
+    so extra edges there are solver artefacts and are counted apart.
+    """
+    start, end = ("low", "high") if rising else ("high", "low")
+    if (temperature[-1] > temperature[0]) != rising:
+        raise MeasureError(f"the sweep runs {'down' if rising else 'up'}, not {'up' if rising else 'down'}")
     if state_at(temperature, alarm, vdd, temperature[0]) != start:
-        raise MeasureError(f"sweep starts {'high' if rising else 'low'}, not {start}")
+        raise MeasureError(f"sweep starts {end}, not {start}")
+    if state_at(temperature, alarm, vdd, temperature[-1]) != end:
+        raise MeasureError(f"sweep ends {start}, not {end}: no trip in the sweep")
     want = 1 if rising else -1
-    for where, direction in logic_edges(temperature, alarm, vdd):
-        if direction == want:
-            return where
-        raise MeasureError("first edge of the sweep is in the wrong direction")
-    raise MeasureError("no edge in the sweep")
+    edges = [where for where, direction in logic_edges(temperature, alarm, vdd) if direction == want]
+    return edges[-1]
+
+
+def sweep_edges(temperature, alarm, vdd):
+    """Edges of a sweep; one is a clean trip."""
+    return len(logic_edges(temperature, alarm, vdd))
 
 
 def window(x, marker):
@@ -305,8 +318,11 @@ def figures_func(folder, vdd, threshold):
     down = read_table(folder / f"func_down_{threshold}", ["temp-sweep", "v(alarm)"])
     rise = trip_point(up["temp-sweep"], up["v(alarm)"], vdd, rising=True)
     fall = trip_point(down["temp-sweep"], down["v(alarm)"], vdd, rising=False)
+    extra = (sweep_edges(up["temp-sweep"], up["v(alarm)"], vdd)
+             + sweep_edges(down["temp-sweep"], down["v(alarm)"], vdd) - 2)
     return {f"set{threshold}_c": rise, f"clear{threshold}_c": fall,
-            f"err{threshold}_c": rise - threshold, f"hyst{threshold}_c": rise - fall}
+            f"err{threshold}_c": rise - threshold, f"hyst{threshold}_c": rise - fall,
+            f"solver_edges{threshold}": extra}
 
 
 @each_threshold

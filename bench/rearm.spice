@@ -26,12 +26,22 @@ set wr_vecnames
 set wr_singlescale
 save v(alarm) v(vdd) v(range_src) v(trim3_src)
 
-* RANGE 0 to 1 one degree below this corner's 125 C set point
+* RANGE 0 to 1 one degree below this corner's 125 C set point; the set points are the
+* last low point of rising sweeps, because signoff's ngspice can drop single points
+* inside the band onto the other branch
 alterparam range=1
 reset
-dc temp 95 150 0.05
+dc temp 95 150 1
 let half = v(vdd)[0] / 2
-meas dc setpoint when v(alarm)=$&half rise=1
+let index = vector(length(v(alarm)))
+let past_set = 95 + vecmax((v(alarm) lt half) * index) + 1
+let fine_first = past_set - 2
+set past_set = "$&past_set"
+set fine_first = "$&fine_first"
+dc temp $fine_first $past_set 0.05
+let half = v(vdd)[0] / 2
+let index = vector(length(v(alarm)))
+let setpoint = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 1)
 let die = setpoint - 1
 set die = "$&die"
 echo "range write: 125 C set point $&setpoint C, die at $die C"
@@ -47,9 +57,17 @@ alterparam range_step=0
 alterparam high4=0
 alterparam high3=1
 reset
-dc temp 55 120 0.05
+dc temp 55 120 1
 let half = v(vdd)[0] / 2
-meas dc setpoint when v(alarm)=$&half rise=1
+let index = vector(length(v(alarm)))
+let past_set = 55 + vecmax((v(alarm) lt half) * index) + 1
+let fine_first = past_set - 2
+set past_set = "$&past_set"
+set fine_first = "$&fine_first"
+dc temp $fine_first $past_set 0.05
+let half = v(vdd)[0] / 2
+let index = vector(length(v(alarm)))
+let setpoint = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 1)
 let die = setpoint - 1
 set die = "$&die"
 echo "trim write: code 8 set point $&setpoint C, die at $die C"

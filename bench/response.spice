@@ -88,7 +88,7 @@ foreach threshold 85 125
   alterparam vhold = $hold
   reset
   option temp=$threshold
-  tran 20n 100u 0 0.2u
+  tran 5n 100u 0 20n
   wrdata response_assert_$threshold v(alarm) v(step)
 
   * release: alarm first, then 1 C short of the clear point
@@ -101,7 +101,7 @@ foreach threshold 85 125
   alterparam vhold = $hold
   reset
   option temp=$threshold
-  tran 20n 100u 0 0.2u
+  tran 5n 100u 0 20n
   wrdata response_release_$threshold v(alarm) v(step)
 
   alterparam istep = 0

@@ -34,10 +34,20 @@ foreach threshold 85 125
   set first = "$&first"
   set last = "$&last"
 
-  * this corner's set point, from a rising sweep that starts below the band
-  dc temp $first $last 0.05
+  * this corner's set point: a 1 C rising sweep from below the band brackets it, a
+  * 0.1 C one over the last 2 C finds it; the last low point counts, because signoff's
+  * ngspice can drop single points inside the band onto the other branch
+  dc temp $first $last 1
   let half = v(vdd)[0] / 2
-  meas dc setpoint when v(alarm)=$&half rise=1
+  let index = vector(length(v(alarm)))
+  let past_set = $first + vecmax((v(alarm) lt half) * index) + 1
+  let fine_first = past_set - 2
+  set past_set = "$&past_set"
+  set fine_first = "$&fine_first"
+  dc temp $fine_first $past_set 0.1
+  let half = v(vdd)[0] / 2
+  let index = vector(length(v(alarm)))
+  let setpoint = $fine_first + 0.1 * (vecmax((v(alarm) lt half) * index) + 1)
   let die = setpoint - 2
   let below = die - 30
   set die = "$&die"

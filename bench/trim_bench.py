@@ -105,14 +105,25 @@ def sweep_deck(header, netlist, code, vdd):
     for index, threshold in enumerate(THRESHOLDS):
         first, last = SWEEPS[threshold]
         sweeps.append(f"""alterparam range={index}
+alterparam state=0
 reset
 dc temp {first} {last} 1
 let half = v(vdd)[0] / 2
-let below_set = {first} + mean(v(alarm) lt half) * length(v(alarm))
-let fine_first = below_set - 3
-let fine_last = below_set + 1
+let index = vector(length(v(alarm)))
+let past_set = {first} + vecmax((v(alarm) lt half) * index) + 1
+set past_set = "$&past_set"
+alterparam state=1
+reset
+dc temp {last} {first} -1
+let half = v(vdd)[0] / 2
+let index = vector(length(v(alarm)))
+let past_clear = {last} - vecmax((v(alarm) gt half) * index) - 1
+let fine_first = past_clear - 1
 set fine_first = "$&fine_first"
+let fine_last = $past_set + 1
 set fine_last = "$&fine_last"
+alterparam state=0
+reset
 dc temp $fine_first $fine_last 0.05
 wrdata trimmed_{threshold} v(alarm)""")
     return f"""hohta trimmed trip points at code {code}, {vdd} V

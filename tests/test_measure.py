@@ -102,7 +102,7 @@ def test_trip_point_wrong_start_fails():
 
 def test_trip_point_missing_edge_fails():
     temperature = np.arange(70, 100, 0.05)
-    with pytest.raises(MeasureError, match="no edge"):
+    with pytest.raises(MeasureError, match="no trip"):
         measure.trip_point(temperature, np.zeros_like(temperature), VDD, rising=True)
 
 
@@ -111,6 +111,22 @@ def test_trip_point_swapped_direction_fails():
     alarm = np.where(temperature < 90, 0.0, VDD)
     with pytest.raises(MeasureError):
         measure.trip_point(temperature, alarm, VDD, rising=False)
+    temperature = np.arange(100, 70, -0.05)
+    alarm = np.where(temperature < 90, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        measure.trip_point(temperature, alarm, VDD, rising=True)
+
+
+def test_trip_point_is_the_last_edge_of_a_sweep_with_solver_flips():
+    temperature = np.arange(100, 69.999, -0.05)
+    alarm = np.where(temperature >= 78.55, VDD, 0.0)
+    alarm[(temperature > 83.3) & (temperature < 83.45)] = 0.0
+    assert measure.trip_point(temperature, alarm, VDD, rising=False) == pytest.approx(78.55, abs=0.05)
+    assert measure.sweep_edges(temperature, alarm, VDD) == 3
+    rising = np.arange(70, 100.001, 0.05)
+    alarm = np.where(rising >= 85.0, VDD, 0.0)
+    alarm[(rising > 82.0) & (rising < 82.3)] = VDD
+    assert measure.trip_point(rising, alarm, VDD, rising=True) == pytest.approx(85.0, abs=0.05)
 
 
 # chatter
@@ -268,6 +284,7 @@ def test_func_figures_from_files(tmp_path):
                                                            "v(alarm)": alarm})
     figures, errors = measure.figures_func(tmp_path, VDD)
     assert errors == []
+    assert figures["solver_edges85"] == 0
     assert figures["err85_c"] == pytest.approx(0.4, abs=0.05)
     assert figures["hyst85_c"] == pytest.approx(6.2, abs=0.1)
     assert figures["err125_c"] == pytest.approx(-0.9, abs=0.05)

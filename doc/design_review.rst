@@ -1,0 +1,216 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the first circuit. The
+first review found R1 to R9, a second reading of the plan found R10 to R13,
+and the change of the plan made while the first circuit was built (680 units,
+a 10 us re-arm window opened by RANGE and TRIM edges, the self-cascode sense
+mirror, new benches) was reviewed by a reviewer given only the specification
+and the changed plan, who found R14 to R23. Each entry names the test or run
+that covers it, and says plainly what is not run yet. Figures are from the
+schematic (no layout exists yet) and name the run that made them: a row of
+``signoff/hohta.toml`` run with ``signoff sim`` at the corner given, or a make
+target of the review runs in ``bench/review/review.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - During the supply ramp VBE is near 0 V, so the comparator asserts and
+       selects the clear tap. A die inside the band (82 C, 122 C) then stays
+       in alarm after start-up, and a cold start pulses if RDY rises before
+       VBE has settled.
+     - The set gate is forced and ALARM held low while RDY is low. RDY rises
+       12 to 33 us after the bias current is established (bias block runs).
+     - startup rows at -40, 27, 82, 100, 122 and 140 C, both ranges, every
+       corner; startup_band rows (R12)
+   * - R2
+     - high
+     - A part 10 C cold is in alarm at 85 C with code 16; searching from code
+       0 against the latched clear tap never releases.
+     - The search applies RANGE 1 at code 0 for one dwell, then RANGE 0, and
+       steps up with 45 us dwells. A RANGE or TRIM edge also re-arms the
+       comparator (R10, R11).
+     - trim bench (the search from power-up at code 16, every corner);
+       ``make review-trim`` at die 97 C and 73 C, tt
+   * - R3
+     - high
+     - The chatter and response benches started inside the band, where
+       either state is stable, so they could read 0 edges or a false delay.
+     - Each case is brought to its state from outside the band and checked
+       there. Edges count only inside the stimulus window, and a wrong start
+       or a missing edge leaves the figure out, so the row fails.
+     - chatter and response rows; tests/test_measure.py (edge counter, delay,
+       wrong start, missing edge)
+   * - R4
+     - high
+     - res_high_po heads carry no temperature coefficient, so long coarse
+       segments do not track the fine units.
+     - Every segment is one identical unit (w 1.41 um, l 2.2 um), 680 in
+       all. Taps are placed from the whole circuit's simulated VBE.
+     - trim rows at slow_cold (res high) and fast_hot (res low); the
+       crossing of passives against transistors is not run yet
+   * - R5
+     - high
+     - A pfet_01v8 pair has no tail headroom at ss, -40 C and 1.62 V.
+     - pfet_01v8_lvt pair in its own n-well, lvt mirror. The tail Vdsat is
+       0.157 V at ss and -40 C, over the 0.12 V aimed at, because the four
+       tail devices copy the bias unit; with the taps at 0.6 V or less the
+       tail keeps 0.24 V, and the comparator block's decision takes 0.80 us
+       there.
+     - response and startup rows at slow_cold
+   * - R6
+     - medium
+     - A dip 1.8 V to 1.1 V for 2 us stops the bias while RDY stays high,
+       and the comparator latches on the clear tap.
+     - RDY falls when the mirrored bias current drops below half. With lvt
+       devices the bias keeps 0.82 to 0.92 of its current at 1.1 V, so RDY
+       stays high through this dip and the comparator keeps deciding.
+     - ``make review-dip`` at 70, 80 and 100 C, tt (results below)
+   * - R7
+     - medium
+     - The 125 C budget did not close.
+     - Untrimmed error held small by design, range spacing a whole number of
+       units, 45 us dwell, self-cascode sense mirror.
+     - func and trim rows at every corner; mismatch samples at tt
+   * - R8
+     - medium
+     - The trim table read as if code 0 tripped coolest, and the kit's slope
+       shrinks the cool-side reach.
+     - Code 0 trips hottest. The step is chosen from the simulated slope.
+     - trim reach and step rows; the model and controller benches are not
+       built yet
+   * - R9
+     - high
+     - At 121 C on the 85 C range, RANGE to 1 leaves the comparator on the
+       125 C clear point, so ALARM stays high below the threshold.
+     - A RANGE edge forces the set gate for the re-arm window (11.4 us at
+       tt).
+     - ``make review-range`` (121 C and 100 C, tt); rearm_range row at every
+       corner
+   * - R10
+     - high
+     - Second review, case 1: after a RANGE edge on a die 1 C below the
+       125 C set point, a 2 us window ends before the decision, so the clear
+       tap is selected again and ALARM stays high.
+     - The window is about 10 us, at least 6 us at every corner.
+     - rearm_range row (1 C below this corner's own 125 C set point) and
+       window rows, every corner
+   * - R11
+     - high
+     - Second review, case 2: a part powered up at code 16 inside the band
+       of its stored code stays in alarm after firmware loads that code,
+       because only a RANGE edge re-armed the comparator.
+     - An edge on any TRIM bit opens the same window. hohta_comp has TRIM
+       inputs. The Verilog model is not built yet and must follow the rule.
+     - rearm_trim row (code 16 to 8, 1 C below the set point of code 8),
+       every corner
+   * - R12
+     - medium
+     - Second review, case 3: 82 C and 122 C lie inside the bands only at
+       typical, so no corner tests an in-band start.
+     - A start-up run 2 C below each corner's own simulated set point, both
+       ranges, where ALARM must stay low.
+     - startup_in_band rows, every corner
+   * - R13
+     - medium
+     - Second review, case 4: 760 units give 0.79 C steps and 11.8 C of
+       cool-side reach, and no figure measures the reach.
+     - 680 units. The trim bench measures both reaches and the largest and
+       smallest step from the tap voltages and the diode's simulated voltage.
+     - trim_reach, trim_step and trim_step_order rows, every corner
+   * - R14
+     - high (reported)
+     - Changed-plan review: at a -40 C corner the response and chatter
+       benches cannot place VBE at the trip point.
+     - Not a fault of the benches: they set the die to 85 C or 125 C and take
+       only process, supply and resistor corners from the corner, as the
+       limits file states. The plan now says so.
+     - chatter and response decks
+   * - R15
+     - medium (reported)
+     - func and trim both report err85_c, and startup and startup_band both
+       report pulses85, so one could hide the other.
+     - Not a fault: signoff names figures by bench (func.err85_c,
+       trim.err85_c), and each row names its bench.
+     - signoff/hohta.toml
+   * - R16
+     - medium (reported)
+     - startup_band could pass while the part is stuck in alarm, since a
+       stuck waveform has no complete pulse.
+     - Already handled: every rising edge counts as a pulse, and a final
+       state other than the expected one fails the figure. Runs last 110 us.
+     - tests/test_measure.py (startup cases)
+   * - R17
+     - medium
+     - The rearm bench toggles only TRIM bits 4 and 3 and never measures the
+       window, so a detector on the wrong input or a window shorter than a
+       decision can pass.
+     - The window bench toggles each of the six select inputs alone, both
+       edges, and measures every window; each edge must open exactly one.
+       The trim case now runs at 1 C of overdrive.
+     - rearm_window rows, every corner
+   * - R18
+     - medium
+     - Reach and step from the tap voltages cannot see a swapped select bit
+       in one tree, and the clear offset is measured nowhere.
+     - Already partly handled: a swapped bit shows as a negative step in the
+       set tree (trim_step_order). The span run now also reads VCLR for all
+       64 leaves and holds VCLR minus VSET to 7 units.
+     - trim_clear_offset and trim_step_order rows; tests/test_trim_bench.py
+   * - R19
+     - low
+     - A supply dip that stops the bias releases an alarm for a die inside
+       the band, and it does not return until the die passes the set point.
+     - Accepted and to be stated in the datasheet: the part is in brown-out
+       reset during such a dip. A dip deep enough to stop the bias is not
+       run yet.
+     - not covered yet
+   * - R20
+     - low
+     - The bias current rises with temperature, so the range spacing is
+       44.4 units, not a whole number, leaving up to 0.45 C at 125 C.
+     - Taps placed from the whole circuit's VBE. The budget term is 0.45 C.
+     - trip_error_125 rows
+   * - R21
+     - low
+     - The untrimmed spread claim needs a larger pair.
+     - The pair is 48 um2 per device; the block's 40-sample run gives 2.6 mV
+       rms offset.
+     - spread rows (stretch), 10 samples at tt
+   * - R22
+     - low
+     - The plan's slope (1.7 to 2.0 mV/C), 85 C tap (0.64 V), tail headroom
+       (0.25 V) and hysteresis (11 mV) disagree with the kit.
+     - The project documents give 2.0 to 2.07 mV/C, 0.567 V, 0.19 to 0.24 V
+       and 12.35 mV.
+     - this document and the README
+   * - R23
+     - low
+     - No run crosses the resistor corners with the MOS corners, which moves
+       the diode's saturation current and the bias resistor.
+     - The locked corners pair ss with high resistors and ff with low ones.
+       The crossings (ss with low, ff with high) are not run yet.
+     - not covered yet
+
+Review runs at typical
+----------------------
+
+RESULTS_PLACEHOLDER
+
+Not taken as faults
+-------------------
+
+The current budget, the reference source impedance, the charge of the
+hysteresis gates, tree leakage at 140 C and the CI time held when they were
+recomputed. The changed-plan review also confirmed the unit voltage (1.7647
+mV, 2.245 uA from VREF), the step (0.86 to 0.91 C), the hysteresis (5.7 to
+6.4 C), the tap settling inside the window, the pair's saturation at ff and
+140 C, and the current (7.15 of 12 uA budgeted).
