@@ -28,7 +28,7 @@ DWELL = 45e-6
 START_CODE = 16
 THRESHOLDS = (85, 125)
 SWEEPS = {85: (55, 110), 125: (95, 150)}
-SPAN_SWEEP = (40, 160)
+SPAN_SWEEP = (60, 150)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -156,7 +156,7 @@ def span_deck(header, netlist, vdd):
             for bit in range(5):
                 lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}")
             lines.append("op")
-            lines.append(f'echo "tap {threshold} {code} $&v(xdut.vset) $&v(xdut.vclr)"')
+            lines.append(f'echo "tap {threshold} {code} $&v(xdut.vset) $&v(xdut.vclr)" >> taps')
     bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 0" for bit in range(4, -1, -1))
     first, last = SPAN_SWEEP
     return f"""hohta trim reach and step at {vdd} V
@@ -172,7 +172,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xdut.vbe) v(xdut.vset) v(xdut.vclr)
-dc temp {first} {last} 0.5
+dc temp {first} {last} 1
 wrdata diode v(xdut.vbe)
 {chr(10).join(lines)}
 .endc
@@ -180,10 +180,12 @@ wrdata diode v(xdut.vbe)
 """
 
 
-def read_taps(log):
+def read_taps(path):
     """Set and clear taps from the span deck's `tap THRESHOLD CODE VSET VCLR` lines."""
+    if not Path(path).is_file():
+        raise measure.MeasureError(f"{path}: missing")
     taps = {threshold: {} for threshold in THRESHOLDS}
-    for line in Path(log).read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         words = line.split()
         if len(words) == 5 and words[0] == "tap":
             try:
@@ -273,9 +275,12 @@ def trimmed_errors(folder, header, netlist, code, vdd):
 
 
 def span(folder, header, netlist, vdd):
+    taps = folder / "taps"
+    if taps.exists():
+        taps.unlink()
     run_ngspice(folder, "span", span_deck(header, netlist, vdd))
     diode = measure.read_table(folder / "diode", ["temp-sweep", "v(xdut.vbe)"])
-    return reach(diode["temp-sweep"], diode["v(xdut.vbe)"], read_taps(folder / "span.log"))
+    return reach(diode["temp-sweep"], diode["v(xdut.vbe)"], read_taps(taps))
 
 
 def main(argv):

@@ -78,11 +78,16 @@ Temperature sweeps slow under signoff
    point.
 
 Temperature sweeps lost the hysteresis under signoff
-   In that mode every point of a temperature sweep is solved afresh, so a
-   falling sweep released 4 C early and the set and clear points nearly met.
-   The harness carries a nodeset on OUT and ALARM, low for rising sweeps and
-   high for falling ones, which the deck switches with the parameter state.
-   Plain ngspice gives the same trip points with or without it.
+   In that mode a point of a temperature sweep inside the band can land on
+   either branch, so a falling sweep first released 4 C early and the set
+   and clear points nearly met. The harness carries a nodeset on the
+   comparator and Schmitt nodes, low for rising sweeps and high for falling
+   ones, switched by the parameter state, and every sweep that measures a
+   trip starts outside the band. Single points inside the band can still
+   drop to the other branch, so the trip is the last edge towards the
+   sweep's final state, and func reports the extra edges as solver_edges85
+   and solver_edges125. Plain ngspice follows one branch, shows one edge and
+   gives the same trip points (84.975 C and 78.575 C at tt).
 
 False re-arm windows
    Trapezoidal integration rang on the re-arm timer node after a window
@@ -103,6 +108,11 @@ meas on a falling sweep
    meas gave 84.5 C for an edge near 73 C on a sweep with a negative step.
    The decks count the states of a coarse sweep instead, and the fine edges
    are found by bench/measure.py.
+
+Tap lines cut by solver notes
+   The span run printed each tap voltage to the log, and a gmin-stepping
+   note landed inside one line at fast_hot. The taps are appended to a file
+   of their own.
 
 Trim search stopped at power-up
    At 85 C the part is in alarm with code 16 before the sequence starts, so

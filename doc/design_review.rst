@@ -203,7 +203,51 @@ target of the review runs in ``bench/review/review.toml``.
 Review runs at typical
 ----------------------
 
-RESULTS_PLACEHOLDER
+These runs are make targets (``make review``) on the whole circuit at tt,
+1.8 V, from the rows of ``bench/review/review.toml``. The figures below are
+from the schematic, run with ``signoff sim`` on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 18 30
+
+   * - entry
+     - run
+     - figure
+     - result
+   * - R2
+     - trim search from power-up at code 16 with the die at 97 C (a part
+       12 C cold)
+     - trim97.code
+     - code 3, met (1 to 6)
+   * - R2
+     - the same with the die at 73 C (a part 12 C hot)
+     - trim73.code
+     - code 29, met (26 to 31)
+   * - R6
+     - supply 1.8 V to 1.1 V (1 us edges, 2 us at 1.1 V) at 70 C
+     - dip.pulses70
+     - 0 pulses, met
+   * - R6
+     - the same at 80 C, inside the band
+     - dip.pulses80
+     - 0 pulses, met
+   * - R6
+     - the same at 100 C, in alarm
+     - dip.back100_us
+     - 0 us: ALARM stayed high through the dip, met (at most 50 us)
+   * - R9
+     - RANGE 0 to 1 at 121 C
+     - range.release121_us
+     - ALARM fell after 1.36 us and stayed low, met
+   * - R9
+     - RANGE 1 to 0 at 100 C
+     - range.assert100_us
+     - ALARM rose after 0.76 us, met
+
+At 1.1 V the bias keeps more than 80% of its current (bias block runs), so
+RDY stays high through the R6 dip and the comparator keeps deciding against
+the right tap. A deeper dip that stops the bias has not been run (R19).
 
 Not taken as faults
 -------------------

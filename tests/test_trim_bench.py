@@ -84,7 +84,7 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 # reach and step
 
 def linear_case(step_mv=1.765, slope_mv=2.0):
-    temperature = np.arange(40, 160.01, 0.5)
+    temperature = np.arange(60, 150.01, 1.0)
     diode = 0.566 - slope_mv * 1e-3 * (temperature - 85)
     unit = step_mv * 1e-3
     taps = {85: {code: (0.566 + unit * (code - 16), 0.566 + unit * (code - 9)) for code in range(32)},
