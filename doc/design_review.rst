@@ -79,7 +79,9 @@ target of the review runs in ``bench/review/review.toml``.
      - The 125 C budget did not close.
      - Untrimmed error held small by design, range spacing a whole number of
        units, 45 us dwell, self-cascode sense mirror.
-     - func and trim rows at every corner; mismatch samples at tt
+     - func and trim rows at every corner; mismatch samples at tt, where the
+       trimmed error is -0.73 to +0.03 C at 85 C and -1.08 to -0.33 C at
+       125 C (trim, signoff sim, 10 samples)
    * - R8
      - medium
      - The trim table read as if code 0 tripped coolest, and the kit's slope
@@ -183,7 +185,8 @@ target of the review runs in ``bench/review/review.toml``.
      - low
      - The untrimmed spread claim needs a larger pair.
      - The pair is 48 um2 per device; the block's 40-sample run gives 2.6 mV
-       rms offset.
+       rms offset. The whole circuit's untrimmed trip at code 16 spreads from
+       -1.5 to +2.4 C (1.4 C rms) over 10 samples at tt (func, signoff sim).
      - spread rows (stretch), 10 samples at tt
    * - R22
      - low
