@@ -8,7 +8,7 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists test signoff review review-trim review-dip review-range lock clean
+.PHONY: all typical netlists test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
 
 all: typical
 
@@ -40,7 +40,7 @@ lock:
 	signoff lock
 
 # design-review runs at typical
-review: review-trim review-dip review-range
+review: review-trim review-dip review-range review-hotdip
 
 review-trim: netlists
 	signoff sim $(REVIEW) trim97 --corner tt --out build/signoff/review.trim97
@@ -49,8 +49,22 @@ review-trim: netlists
 review-dip: netlists
 	signoff sim $(REVIEW) dip --corner tt --out build/signoff/review.dip
 
+# a recorded miss: the supply checks trip too low at the fast corner when hot
+review-hotdip: netlists
+	signoff sim $(REVIEW) hotdip --corner fast_hot --out build/signoff/review.hotdip
+
 review-range: netlists
 	signoff sim $(REVIEW) range --corner tt --out build/signoff/review.range
+
+# block benches at tt, one log each in build/blocks
+BLOCK_BENCHES := $(wildcard bench/blocks/*.spice)
+
+blocks: netlists
+	@mkdir -p build/blocks
+	@for deck in $(BLOCK_BENCHES); do \
+		echo "ngspice $$deck"; \
+		ngspice -b $$deck > build/blocks/$$(basename $$deck .spice).log 2>&1 || exit 1; \
+	done
 
 clean:
 	rm -rf build .spiceinit

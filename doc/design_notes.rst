@@ -40,6 +40,30 @@ Bias glitch of 14% at the RDY edge
    capacitance (W = 5 um, L = 4 um). The sink is W = 1 um, L = 1 um, and the
    glitch is 0.1%.
 
+ALARM latched high after a deep supply dip
+   A 2 us dip to 0.6 V at 80 C, inside the 85 C band at tt, left ALARM high
+   for good. The beta multiplier of lvt devices, with VBP held to VDD by its
+   capacitor, keeps most of its current down to about 0.6 V, so the current
+   detector saw no fault and RDY stayed high. The sense mirror starves the
+   diode below about VBE + 0.3 V, so VBE sagged 38 mV, the comparator
+   decided against the set tap on the way back up and then held the clear
+   tap. RDY now also falls below a supply check, and a fault of either kind
+   empties the RDY timer, so RDY rises 20 us after the supply is back. The
+   start-up kick stays on the current detector alone, because the check's
+   sink grows with the kicked current and held the kick on.
+
+Supply check too low when hot
+   The first check compared VDD with a second pnp_05v5 plus the vsg of a
+   pfet_01v8_lvt. Its trip fell with temperature faster than the
+   comparator's working supply, from 1.46 V at ss and -40 C to 0.64 V at ff
+   and 140 C, so at the fast corner and 122 C dips to 0.85 and 0.95 V
+   latched ALARM on a die inside the 125 C band. The check is now a
+   pfet_01v8 of W = 0.42 um, L = 16 um with its gate at VSS against half a
+   unit. It runs near its zero-temperature-coefficient point and trips at
+   1.31 to 1.48 V at tt, ss and ff from -40 to 140 C
+   (bench/blocks/bias_supply.spice), 0.14 V under the lowest supply and
+   about 0.2 V over what the comparator and the sense diode need.
+
 pfet_01v8_lvt has no model at L = 0.15 um
    ngspice reports that it cannot find a valid model name. Every lvt PMOS is
    at least 0.35 um long.

@@ -1,13 +1,17 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the first circuit. The
+The plan was reviewed four times before and during the first circuit. The
 first review found R1 to R9, a second reading of the plan found R10 to R13,
 and the change of the plan made while the first circuit was built (680 units,
 a 10 us re-arm window opened by RANGE and TRIM edges, the self-cascode sense
 mirror, new benches) was reviewed by a reviewer given only the specification
-and the changed plan, who found R14 to R23. Each entry names the test or run
-that covers it, and says plainly what is not run yet. Figures are from the
+and the changed plan, who found R14 to R23. R24 was found in a run. The
+supply check that fixes it was reviewed the same way, on the plan as
+changed for it, and that review found R25 to R31. R32 came from the R25
+runs. The check as built was reviewed once more by a reviewer new to it,
+who found R33 to R37. Each entry names the test
+or run that covers it, and says plainly what is not run yet. Figures are from the
 schematic (no layout exists yet) and name the run that made them: a row of
 ``signoff/hohta.toml`` run with ``signoff sim`` at the corner given, or a make
 target of the review runs in ``bench/review/review.toml``.
@@ -70,9 +74,10 @@ target of the review runs in ``bench/review/review.toml``.
      - medium
      - A dip 1.8 V to 1.1 V for 2 us stops the bias while RDY stays high,
        and the comparator latches on the clear tap.
-     - RDY falls when the mirrored bias current drops below half. With lvt
-       devices the bias keeps 0.82 to 0.92 of its current at 1.1 V, so RDY
-       stays high through this dip and the comparator keeps deciding.
+     - RDY falls when the mirrored bias current drops below half or when
+       VDD falls below the supply check (1.31 to 1.48 V), so it falls in
+       this dip. ALARM is then held low and the set gate forced, and RDY
+       rises 20 us after the supply is back.
      - ``make review-dip`` at 70, 80 and 100 C, tt (results below)
    * - R7
      - medium
@@ -172,9 +177,10 @@ target of the review runs in ``bench/review/review.toml``.
      - A supply dip that stops the bias releases an alarm for a die inside
        the band, and it does not return until the die passes the set point.
      - Accepted and to be stated in the datasheet: the part is in brown-out
-       reset during such a dip. A dip deep enough to stop the bias is not
-       run yet.
-     - not covered yet
+       reset during such a dip. The deep dip rows start with ALARM low at
+       70 C and 80 C and high at 100 C, so a die in the band with ALARM
+       already high is not run yet.
+     - deep_dip rows (R24) for the dip itself; the release not run yet
    * - R20
      - low
      - The bias current rises with temperature, so the range spacing is
@@ -202,12 +208,147 @@ target of the review runs in ``bench/review/review.toml``.
      - The locked corners pair ss with high resistors and ff with low ones.
        The crossings (ss with low, ff with high) are not run yet.
      - not covered yet
+   * - R24
+     - high
+     - Found while the first circuit was run: a 2 us dip to 0.6 V at 80 C
+       (tt) left ALARM high for good. The lvt beta multiplier keeps its
+       current down to about 0.6 V, so RDY stayed high while the sense
+       diode starved and VBE sagged 38 mV (design notes).
+     - RDY also falls below a supply check, and the fault empties the RDY
+       timer. The check is a pfet_01v8 of W = 0.42 um, L = 16 um against
+       half a unit, near its zero-temperature-coefficient point, and trips
+       at 1.31 to 1.48 V at tt, ss and ff from -40 to 140 C, and at 1.29 to
+       1.54 V with the resistor corners crossed (R33).
+     - deep_dip rows of ``bench/review/review.toml`` at tt;
+       bench/blocks/bias_supply.spice at tt, and by hand at ss and ff
+   * - R25
+     - high
+     - Supply-check review of a first check (a second pnp_05v5 plus the vsg
+       of a pfet_01v8_lvt): its trip fell to 0.64 to 0.70 V at the fast
+       corner when hot, below the comparator's working supply. At 122 C on
+       the 125 C range, with the die inside the band, 20 us dips from
+       1.98 V to 0.85 and 0.95 V left ALARM high.
+     - Fixed by the check of R24, which replaced it and trips at 1.31 to
+       1.35 V at ff. Dips to 0.72, 0.85, 0.95 and 1.2 V now pass. A
+       comparator-side check, tried on a netlist copy before that, cleared
+       0.72 and 0.78 V dips but not 0.85 and 0.95 V, and was not kept.
+     - hot_dip rows of ``bench/review/review.toml`` (``make
+       review-hotdip``), fast corner
+   * - R26
+     - medium
+     - Supply-check review: a controller reset returns TRIM to 16,
+       and the re-arm on that edge drops a valid alarm on a part whose
+       stored code is above 16 until firmware writes TRIM again.
+     - The controller is not built. Its description in signoff/pending
+       now asks that TRIM and RANGE keep their values through every reset
+       but power-on.
+     - not covered yet
+   * - R27
+     - medium (reported)
+     - Supply-check review: at a slope of 1.7 mV/C a 1.765 mV unit
+       is 1.04 C, over the 1 C step.
+     - Wrong for this kit: the pnp_05v5 at 1 uA falls by 1.96 to 2.07 mV/C
+       at every corner, and the trim rows measure steps of 0.89 to 0.92 C.
+     - trim_step rows, every corner
+   * - R28
+     - medium (reported)
+     - Supply-check review: the response and chatter benches cannot
+       place VBE at -40 C.
+     - Not a fault, as R14.
+     - chatter and response decks
+   * - R29
+     - medium (reported)
+     - Supply-check review: func and trim share err85_c and
+       err125_c, and no figure gives the untrimmed spread.
+     - Not a fault, as R15; the spread rows take func's figures over 10
+       mismatch samples.
+     - spread rows (stretch)
+   * - R30
+     - low, open
+     - Supply-check review: a TRIM edge that leaves 0.6 mV of
+       overdrive at ss and 1.62 V may decide after the 6 us window, so the
+       clear tap returns and a stale alarm holds down to the clear point.
+     - Not run. The rearm rows use 1 C (about 2 mV) of overdrive.
+     - not covered yet
+   * - R31
+     - low, open
+     - Supply-check review: a start-up 0.2 C below the trip at ss
+       approaches from the alarm side and may pulse if the release is slow.
+     - Not run. The startup_in_band rows start 2 C below the set point.
+     - not covered yet
+   * - R32
+     - medium, open
+     - Found in the R25 runs: at the fast corner and 122 C, a dip from
+       1.98 V to 1.4 to 1.5 V, above the supply check, with 1 us edges
+       leaves ALARM high on a die 2.9 C below the 125 C set point. The
+       rising edge lifts VSET by 11 mV through the capacitance of the tree
+       gates and wells, and the comparator takes the kick as an alarm and
+       selects the clear tap. The same dip with 10 us edges passes, and so
+       do 1 us steps to 1.55, 1.62 and 1.75 V.
+     - Not fixed. VSET and VCLR need more capacitance or gate drives whose
+       charge cancels on a supply step, or a re-arm on fast supply edges.
+     - hot_dip row at 1.45 V, a recorded miss listed in signoff/pending;
+       1.4, 1.5 and 1.55 V were run with ``signoff sim --at``, and the
+       10 us edges with plain ngspice on a copy of the deck
+   * - R33
+     - high (reported), met
+     - Check-as-built review: the check's sink follows the bias current,
+       which rises at hot and with low resistors, so at ss, low resistors
+       and 140 C the trip could pass 1.62 V and hold RDY low. Also, near
+       the bands nothing showed that the comparator still decides correctly
+       down to the trip.
+     - Measured by hand with bench/blocks/bias_supply.spice on the crossed
+       corners: 1.37 to 1.54 V at ss with low resistors (1.54 V at 140 C,
+       0.08 V under 1.62 V) and 1.29 to 1.31 V at ff with high ones. Slow
+       supply ramps from 1.62 V (ss, high resistors) and 1.98 V (ff, low
+       ones) down past the trip, whole circuit, at 84, 86, 124 and 126 C:
+       ALARM keeps its state until RDY falls at 1.38 to 1.43 V, except at
+       124 C, where it rises on the way down before RDY falls. There the
+       die is 0.4 to 0.9 C under the set point, and VBE moves by 4 to 5 mV
+       per volt of supply (2 to 2.5 C/V, bias_supply bench), the
+       sensitivity that the trim budget takes inside 1.62 to 1.98 V.
+     - bias_supply block bench and the ramps, by hand with plain ngspice on
+       copies with the crossed corner models; no row yet
+   * - R34
+     - medium (reported)
+     - Check-as-built review: a dip to 0 V for 3 us with 100 ns edges may
+       be too short to empty the RDY timer, so RDY comes back before VBE.
+     - Not a fault here: the timer capacitor falls with VDD through the
+       charging PMOS's drain junction, so the timer runs again. Plain
+       ngspice on a copy of the dip deck at tt: ALARM stays low at 82 C
+       (peak 20 mV) and is high at the end at 88 C.
+     - by hand; not a row
+   * - R35
+     - medium (reported)
+     - Check-as-built review: at 1.7 mV/C a unit is 1.04 C, and the range
+       spacing can round by half a unit.
+     - As R27 and R20.
+     - trim_step and trip_error_125 rows
+   * - R36
+     - low
+     - Check-as-built review: after a brown-out reset TRIM is 16, so the
+       part runs untrimmed until firmware writes the stored code.
+     - The controller is not built. Its description in signoff/pending
+       asks for TRIM and RANGE to keep their values through resets other
+       than power-on, and the datasheet must tell firmware to restore TRIM
+       first.
+     - not covered yet
+   * - R37
+     - low
+     - Check-as-built review: the pin-level model would re-arm only on
+       RANGE, and knows nothing of the supply check.
+     - The model is not built. Its description in signoff/pending asks for
+       the re-arm on TRIM edges and for ALARM held low while the supply is
+       below the check.
+     - not covered yet
 
-Review runs at typical
-----------------------
+Review runs
+-----------
 
 These runs are make targets (``make review``) on the whole circuit at tt,
-1.8 V, from the rows of ``bench/review/review.toml``. The figures below are
+1.8 V, from the rows of ``bench/review/review.toml``, except the hot dip
+rows, which run at the fast corner (ff, 1.98 V, low resistors and
+capacitors) and 122 C. The figures below are
 from the schematic, run with ``signoff sim`` on this revision.
 
 .. list-table::
@@ -238,7 +379,30 @@ from the schematic, run with ``signoff sim`` on this revision.
    * - R6
      - the same at 100 C, in alarm
      - dip.back100_us
-     - 0 us: ALARM stayed high through the dip, met (at most 50 us)
+     - 21.7 us: RDY fell in the dip and ALARM came back 21.7 us after
+       it, met (at most 50 us)
+   * - R24
+     - supply 1.8 V to 0.6 V (1 us edges, 2 us at 0.6 V) at 70 C
+     - dip.pulses70 at dip = 0.6
+     - 0 pulses, met
+   * - R24
+     - the same at 80 C, inside the band
+     - dip.pulses80 at dip = 0.6
+     - 0 pulses, met
+   * - R24
+     - the same at 100 C, in alarm
+     - dip.back100_us at dip = 0.6
+     - 21.8 us, met (at most 50 us)
+   * - R25
+     - RANGE 1, die at 122 C inside the band, supply 1.98 V to 0.72,
+       0.85, 0.95 or 1.2 V for 20 us (1 us edges), fast corner
+     - hotdip.alarm_before, alarm_peak and alarm_end
+     - at most 0.5 mV in all four, met
+   * - R32
+     - the same to 1.45 V, above the supply check
+     - the same at dip = 1.45
+     - alarm_peak and alarm_end 1.98 V: ALARM rose at the end of the dip
+       and stayed high, missed
    * - R9
      - RANGE 0 to 1 at 121 C
      - range.release121_us
@@ -248,9 +412,11 @@ from the schematic, run with ``signoff sim`` on this revision.
      - range.assert100_us
      - ALARM rose after 0.76 us, met
 
-At 1.1 V the bias keeps more than 80% of its current (bias block runs), so
-RDY stays high through the R6 dip and the comparator keeps deciding against
-the right tap. A deeper dip that stops the bias has not been run (R19).
+RDY now falls in every dip below the supply check, so ALARM is held low
+through it and the comparator decides against the set tap until RDY
+rises, 20 us after the supply is back. The revision before the supply check
+(commit a7cbe6a), where RDY stayed high through both dips, gave
+dip.pulses80 = 1 at 0.6 V: ALARM rose after the dip and stayed high.
 
 Not taken as faults
 -------------------

@@ -75,7 +75,7 @@ for i in range(8):
 
 # start-up
 text('start-up, off while the current is good', 0, 180)
-mos('nfet_01v8', 'MSTART', 0.42, 1, 0, 300, 'VBP', 'FAULT', 'VSS', 'VSS', 'pulls vbp low while fault is high')
+mos('nfet_01v8', 'MSTART', 0.42, 1, 0, 300, 'VBP', 'KICK', 'VSS', 'VSS', 'pulls vbp low while the current is low')
 
 # current detector
 text('current detector, trips at half the current', 0, 460)
@@ -86,8 +86,23 @@ mos('nfet_01v8_lvt', 'MLEAK', 2, 0.15, 400, 800, 'SENSE', 'VSS', 'VSS', 'VSS', '
 nodes = ['RD'] + [f'RD{i}' for i in range(1, 8)] + ['VSS']
 for i in range(8):
     res(f'R{i + 9}', RL, 200 + 100 * i, 1000, nodes[i], nodes[i + 1], 'VSS', 'same chain as the core' if i == 0 else None)
-mos('pfet_01v8', 'MINVP', 0.84, 0.35, 600, 600, 'FAULT', 'SENSE', 'VDD', 'VDD', 'l = 0.35 for low leakage at 140 C')
-mos('nfet_01v8', 'MINVN', 0.42, 0.15, 600, 760, 'FAULT', 'SENSE', 'VSS', 'VSS', 'minimum, keeps sense lightly loaded')
+mos('pfet_01v8', 'MINVP', 0.84, 0.35, 600, 600, 'KICK', 'SENSE', 'VDD', 'VDD', 'l = 0.35 for low leakage at 140 C')
+mos('nfet_01v8', 'MINVN', 0.42, 0.15, 600, 760, 'KICK', 'SENSE', 'VSS', 'VSS', 'minimum, keeps sense lightly loaded')
+
+# supply check: supok high once vdd clears the vsg of a long pfet_01v8 at half a
+# unit, close to its zero-temperature-coefficient point; the kick stays on the
+# current detector alone, since the check's sink grows with the kicked current
+text('supply check, supok high above 1.31 to 1.48 V at tt, ss and ff', 1900, -560)
+mos('pfet_01v8', 'MSUPP', 0.42, 16, 1900, -400, 'SUPOK', 'VSS', 'VDD', 'VDD',
+    'near zero tc, trips 0.14 V under 1.62 V and 0.2 V over what the comparator needs')
+mos('nfet_01v8', 'MSUPN', 5, 2, 1900, -200, 'SUPOK', 'VBN', 'VSS', 'VSS', 'half a unit, lowers the trip at ss and 140 C')
+
+# fault = nand(sense, supok)
+text('fault = nand(sense, supok)', 1900, 100)
+mos('pfet_01v8', 'MFP1', 0.84, 0.35, 1900, 250, 'FAULT', 'SENSE', 'VDD', 'VDD', 'l = 0.35 for low leakage at 140 C')
+mos('pfet_01v8', 'MFP2', 0.84, 0.35, 2200, 250, 'FAULT', 'SUPOK', 'VDD', 'VDD')
+mos('nfet_01v8', 'MFN1', 0.42, 0.15, 1900, 420, 'FAULT', 'SENSE', 'NAND', 'VSS', 'minimum, logic')
+mos('nfet_01v8', 'MFN2', 0.42, 0.15, 1900, 580, 'NAND', 'SUPOK', 'VSS', 'VSS')
 
 # timer
 text('ready timer, about 20 us from the end of a fault', 1200, -560)

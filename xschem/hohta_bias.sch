@@ -89,10 +89,10 @@ C {lab_pin.sym} 1780 0 0 0 {name=p58 lab=VSS}
 T {start-up, off while the current is good} 0 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSTART W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=p59 lab=VBP}
-C {lab_pin.sym} -20 600 0 0 {name=p60 lab=FAULT}
+C {lab_pin.sym} -20 600 0 0 {name=p60 lab=KICK}
 C {lab_pin.sym} 20 630 0 0 {name=p61 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=p62 lab=VSS}
-T {pulls vbp low while fault is high} -20 645 0 0 0.2 0.2 {}
+T {pulls vbp low while the current is low} -20 645 0 0 0.2 0.2 {}
 T {current detector, trips at half the current} 0 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MSENSE W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=p63 lab=SENSE}
@@ -151,87 +151,123 @@ C {lab_pin.sym} 1800 1970 0 0 {name=p100 lab=RD7}
 C {lab_pin.sym} 1800 2030 0 0 {name=p101 lab=VSS}
 C {lab_pin.sym} 1780 2000 0 0 {name=p102 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MINVP W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 0 {name=p103 lab=FAULT}
+C {lab_pin.sym} 1220 1230 0 0 {name=p103 lab=KICK}
 C {lab_pin.sym} 1180 1200 0 0 {name=p104 lab=SENSE}
 C {lab_pin.sym} 1220 1170 0 0 {name=p105 lab=VDD}
 C {lab_pin.sym} 1220 1200 0 0 {name=p106 lab=VDD}
 T {l = 0.35 for low leakage at 140 C} 1180 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1520 0 0 {name=MINVN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1490 0 0 {name=p107 lab=FAULT}
+C {lab_pin.sym} 1220 1490 0 0 {name=p107 lab=KICK}
 C {lab_pin.sym} 1180 1520 0 0 {name=p108 lab=SENSE}
 C {lab_pin.sym} 1220 1550 0 0 {name=p109 lab=VSS}
 C {lab_pin.sym} 1220 1520 0 0 {name=p110 lab=VSS}
 T {minimum, keeps sense lightly loaded} 1180 1565 0 0 0.2 0.2 {}
+T {supply check, supok high above 1.31 to 1.48 V at tt, ss and ff} 3800 -1120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -800 0 0 {name=MSUPP W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -770 0 0 {name=p111 lab=SUPOK}
+C {lab_pin.sym} 3780 -800 0 0 {name=p112 lab=VSS}
+C {lab_pin.sym} 3820 -830 0 0 {name=p113 lab=VDD}
+C {lab_pin.sym} 3820 -800 0 0 {name=p114 lab=VDD}
+T {near zero tc, trips 0.14 V under 1.62 V and 0.2 V over what the comparator needs} 3780 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -400 0 0 {name=MSUPN W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -430 0 0 {name=p115 lab=SUPOK}
+C {lab_pin.sym} 3780 -400 0 0 {name=p116 lab=VBN}
+C {lab_pin.sym} 3820 -370 0 0 {name=p117 lab=VSS}
+C {lab_pin.sym} 3820 -400 0 0 {name=p118 lab=VSS}
+T {half a unit, lowers the trip at ss and 140 C} 3780 -355 0 0 0.2 0.2 {}
+T {fault = nand(sense, supok)} 3800 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 500 0 0 {name=MFP1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 530 0 0 {name=p119 lab=FAULT}
+C {lab_pin.sym} 3780 500 0 0 {name=p120 lab=SENSE}
+C {lab_pin.sym} 3820 470 0 0 {name=p121 lab=VDD}
+C {lab_pin.sym} 3820 500 0 0 {name=p122 lab=VDD}
+T {l = 0.35 for low leakage at 140 C} 3780 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 500 0 0 {name=MFP2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 530 0 0 {name=p123 lab=FAULT}
+C {lab_pin.sym} 4380 500 0 0 {name=p124 lab=SUPOK}
+C {lab_pin.sym} 4420 470 0 0 {name=p125 lab=VDD}
+C {lab_pin.sym} 4420 500 0 0 {name=p126 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 840 0 0 {name=MFN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 810 0 0 {name=p127 lab=FAULT}
+C {lab_pin.sym} 3780 840 0 0 {name=p128 lab=SENSE}
+C {lab_pin.sym} 3820 870 0 0 {name=p129 lab=NAND}
+C {lab_pin.sym} 3820 840 0 0 {name=p130 lab=VSS}
+T {minimum, logic} 3780 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 1160 0 0 {name=MFN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 1130 0 0 {name=p131 lab=NAND}
+C {lab_pin.sym} 3780 1160 0 0 {name=p132 lab=SUPOK}
+C {lab_pin.sym} 3820 1190 0 0 {name=p133 lab=VSS}
+C {lab_pin.sym} 3820 1160 0 0 {name=p134 lab=VSS}
 T {ready timer, about 20 us from the end of a fault} 2400 -1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -800 0 0 {name=MCHARGE W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 -770 0 0 {name=p111 lab=RAMP}
-C {lab_pin.sym} 2380 -800 0 0 {name=p112 lab=VBP}
-C {lab_pin.sym} 2420 -830 0 0 {name=p113 lab=VDD}
-C {lab_pin.sym} 2420 -800 0 0 {name=p114 lab=VDD}
+C {lab_pin.sym} 2420 -770 0 0 {name=p135 lab=RAMP}
+C {lab_pin.sym} 2380 -800 0 0 {name=p136 lab=VBP}
+C {lab_pin.sym} 2420 -830 0 0 {name=p137 lab=VDD}
+C {lab_pin.sym} 2420 -800 0 0 {name=p138 lab=VDD}
 T {unit current into the timing capacitor} 2380 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MCLEAR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -430 0 0 {name=p115 lab=RAMP}
-C {lab_pin.sym} 2380 -400 0 0 {name=p116 lab=FAULT}
-C {lab_pin.sym} 2420 -370 0 0 {name=p117 lab=VSS}
-C {lab_pin.sym} 2420 -400 0 0 {name=p118 lab=VSS}
+C {lab_pin.sym} 2420 -430 0 0 {name=p139 lab=RAMP}
+C {lab_pin.sym} 2380 -400 0 0 {name=p140 lab=FAULT}
+C {lab_pin.sym} 2420 -370 0 0 {name=p141 lab=VSS}
+C {lab_pin.sym} 2420 -400 0 0 {name=p142 lab=VSS}
 T {empties the capacitor during a fault} 2380 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=C1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -430 0 0 {name=p119 lab=RAMP}
-C {lab_pin.sym} 2800 -370 0 0 {name=p120 lab=VSS}
+C {lab_pin.sym} 2800 -430 0 0 {name=p143 lab=RAMP}
+C {lab_pin.sym} 2800 -370 0 0 {name=p144 lab=VSS}
 T {4.4 pF in all} 2780 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -400 0 0 {name=C2 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3000 -430 0 0 {name=p121 lab=RAMP}
-C {lab_pin.sym} 3000 -370 0 0 {name=p122 lab=VSS}
+C {lab_pin.sym} 3000 -430 0 0 {name=p145 lab=RAMP}
+C {lab_pin.sym} 3000 -370 0 0 {name=p146 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -400 0 0 {name=C3 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3200 -430 0 0 {name=p123 lab=RAMP}
-C {lab_pin.sym} 3200 -370 0 0 {name=p124 lab=VSS}
+C {lab_pin.sym} 3200 -430 0 0 {name=p147 lab=RAMP}
+C {lab_pin.sym} 3200 -370 0 0 {name=p148 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -400 0 0 {name=C4 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3400 -430 0 0 {name=p125 lab=RAMP}
-C {lab_pin.sym} 3400 -370 0 0 {name=p126 lab=VSS}
+C {lab_pin.sym} 3400 -430 0 0 {name=p149 lab=RAMP}
+C {lab_pin.sym} 3400 -370 0 0 {name=p150 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=MTHRESH W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 230 0 0 {name=p127 lab=WAIT}
-C {lab_pin.sym} 2380 200 0 0 {name=p128 lab=RAMP}
-C {lab_pin.sym} 2420 170 0 0 {name=p129 lab=VDD}
-C {lab_pin.sym} 2420 200 0 0 {name=p130 lab=VDD}
+C {lab_pin.sym} 2420 230 0 0 {name=p151 lab=WAIT}
+C {lab_pin.sym} 2380 200 0 0 {name=p152 lab=RAMP}
+C {lab_pin.sym} 2420 170 0 0 {name=p153 lab=VDD}
+C {lab_pin.sym} 2420 200 0 0 {name=p154 lab=VDD}
 T {trips about one vsg below vdd, tracks the current over corners} 2380 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MSINK W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 0 {name=p131 lab=WAIT}
-C {lab_pin.sym} 2380 600 0 0 {name=p132 lab=VBN}
-C {lab_pin.sym} 2420 630 0 0 {name=p133 lab=VSS}
-C {lab_pin.sym} 2420 600 0 0 {name=p134 lab=VSS}
+C {lab_pin.sym} 2420 570 0 0 {name=p155 lab=WAIT}
+C {lab_pin.sym} 2380 600 0 0 {name=p156 lab=VBN}
+C {lab_pin.sym} 2420 630 0 0 {name=p157 lab=VSS}
+C {lab_pin.sym} 2420 600 0 0 {name=p158 lab=VSS}
 T {about 50 nA against mthresh} 2380 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=MHOLD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 170 0 0 {name=p135 lab=WAIT}
-C {lab_pin.sym} 2980 200 0 0 {name=p136 lab=RDY}
-C {lab_pin.sym} 3020 230 0 0 {name=p137 lab=HOLD}
-C {lab_pin.sym} 3020 200 0 0 {name=p138 lab=VSS}
+C {lab_pin.sym} 3020 170 0 0 {name=p159 lab=WAIT}
+C {lab_pin.sym} 2980 200 0 0 {name=p160 lab=RDY}
+C {lab_pin.sym} 3020 230 0 0 {name=p161 lab=HOLD}
+C {lab_pin.sym} 3020 200 0 0 {name=p162 lab=VSS}
 T {latches wait low once rdy rises} 2980 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MHOLDEN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 0 {name=p139 lab=HOLD}
-C {lab_pin.sym} 2980 600 0 0 {name=p140 lab=RAMP}
-C {lab_pin.sym} 3020 630 0 0 {name=p141 lab=VSS}
-C {lab_pin.sym} 3020 600 0 0 {name=p142 lab=VSS}
+C {lab_pin.sym} 3020 570 0 0 {name=p163 lab=HOLD}
+C {lab_pin.sym} 2980 600 0 0 {name=p164 lab=RAMP}
+C {lab_pin.sym} 3020 630 0 0 {name=p165 lab=VSS}
+C {lab_pin.sym} 3020 600 0 0 {name=p166 lab=VSS}
 T {no latch while ramp is low, so rdy powers up low} 2980 645 0 0 0.2 0.2 {}
 T {rdy = nor(wait, fault)} 2400 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MNORP1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1230 0 0 {name=p143 lab=PULLUP}
-C {lab_pin.sym} 2380 1200 0 0 {name=p144 lab=WAIT}
-C {lab_pin.sym} 2420 1170 0 0 {name=p145 lab=VDD}
-C {lab_pin.sym} 2420 1200 0 0 {name=p146 lab=VDD}
+C {lab_pin.sym} 2420 1230 0 0 {name=p167 lab=PULLUP}
+C {lab_pin.sym} 2380 1200 0 0 {name=p168 lab=WAIT}
+C {lab_pin.sym} 2420 1170 0 0 {name=p169 lab=VDD}
+C {lab_pin.sym} 2420 1200 0 0 {name=p170 lab=VDD}
 T {l = 0.35 for low leakage at 140 C} 2380 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1520 0 0 {name=MNORP2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1550 0 0 {name=p147 lab=RDY}
-C {lab_pin.sym} 2380 1520 0 0 {name=p148 lab=FAULT}
-C {lab_pin.sym} 2420 1490 0 0 {name=p149 lab=PULLUP}
-C {lab_pin.sym} 2420 1520 0 0 {name=p150 lab=VDD}
+C {lab_pin.sym} 2420 1550 0 0 {name=p171 lab=RDY}
+C {lab_pin.sym} 2380 1520 0 0 {name=p172 lab=FAULT}
+C {lab_pin.sym} 2420 1490 0 0 {name=p173 lab=PULLUP}
+C {lab_pin.sym} 2420 1520 0 0 {name=p174 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1800 0 0 {name=MNORN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1770 0 0 {name=p151 lab=RDY}
-C {lab_pin.sym} 2780 1800 0 0 {name=p152 lab=WAIT}
-C {lab_pin.sym} 2820 1830 0 0 {name=p153 lab=VSS}
-C {lab_pin.sym} 2820 1800 0 0 {name=p154 lab=VSS}
+C {lab_pin.sym} 2820 1770 0 0 {name=p175 lab=RDY}
+C {lab_pin.sym} 2780 1800 0 0 {name=p176 lab=WAIT}
+C {lab_pin.sym} 2820 1830 0 0 {name=p177 lab=VSS}
+C {lab_pin.sym} 2820 1800 0 0 {name=p178 lab=VSS}
 T {minimum, logic} 2780 1845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 1800 0 0 {name=MNORN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 1770 0 0 {name=p155 lab=RDY}
-C {lab_pin.sym} 3180 1800 0 0 {name=p156 lab=FAULT}
-C {lab_pin.sym} 3220 1830 0 0 {name=p157 lab=VSS}
-C {lab_pin.sym} 3220 1800 0 0 {name=p158 lab=VSS}
+C {lab_pin.sym} 3220 1770 0 0 {name=p179 lab=RDY}
+C {lab_pin.sym} 3180 1800 0 0 {name=p180 lab=FAULT}
+C {lab_pin.sym} 3220 1830 0 0 {name=p181 lab=VSS}
+C {lab_pin.sym} 3220 1800 0 0 {name=p182 lab=VSS}

@@ -1,4 +1,4 @@
-hohta dip: supply 1.8 V to 1.1 V for 2 us and back, with the die below, inside and above the 85 C band
+hohta dip: supply from 1.8 V down to the dip level for 2 us and back, with the die below, inside and above the 85 C band
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_bias.spice
 .include build/netlist/hohta_sense.spice
@@ -7,6 +7,7 @@ hohta dip: supply 1.8 V to 1.1 V for 2 us and back, with the die below, inside a
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice
+* dip = 1.1 V for the plan's case; the deep rows set 0.6 V, where the sense diode starves
 .param vdd=1.8 vref=1.2 ramp=10u dip=1.1
 
 * logic inputs follow the supply, as a microcontroller's would

@@ -44,9 +44,9 @@ and response benches set the die temperature themselves.
 | trim code found at 85 C, 1.8 V | trim.code | | 16 | 16 | 16 |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | response, slowest of four | response.*_us | at most 5 us | 0.95 us | 1.09 us | 0.80 us |
-| start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 18.0 / 17.8 us | 20.0 / 19.4 us | 19.0 / 14.3 us |
+| start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 20.2 / 19.4 us | 23.4 / 22.8 us | 21.5 / 15.5 us |
 | start-up pulses | startup.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| supply current, VDD and VREF | iq.total_ua | at most 12 uA, tt | 5.06 uA | | |
+| supply current, VDD and VREF | iq.total_ua | at most 12 uA, tt | 5.29 uA | | |
 | bias start-up | bias.start_us | at most 20 us | 0 us | 0 us | 0 us |
 | bias loop, peak return ratio | bias.loop_peak | at most 0.8 | 0.40 | 0.42 | 0.39 |
 | power-up 2 C below the set point (own row) | startup_band.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -82,7 +82,12 @@ Rows that miss, and parts not built yet, are listed with their reasons in
 An edge on RANGE or on any TRIM bit forces the comparator onto the set tap
 for about 11 us, so the decision is made again against the new set point.
 ALARM is held low until RDY, about 20 us after the bias current is
-established.
+established and the supply has cleared a supply check (1.31 to 1.48 V at tt,
+ss and ff from -40 to 140 C; bench/blocks/bias_supply.spice, schematic). RDY
+falls again when the bias current halves (0.23 to 0.27 us later at tt;
+bench/blocks/bias_rdy_fall.spice, schematic) or the supply drops
+below the check, and then waits another 20 us, so after a brown-out the
+first decision is made against the set tap with VBE settled.
 
 ## Commands
 
@@ -95,7 +100,8 @@ project's sign-off command. Python packages are in `requirements.txt`.
 `make signoff` runs `signoff run signoff/hohta.toml`, which CI runs whole.
 Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list. `make review` runs the design
-review's runs at typical (`doc/design_review.rst`).
+review's runs at typical (`doc/design_review.rst`). `make blocks` runs the
+block benches of `bench/blocks` at tt, with a log each in `build/blocks`.
 
 ## Layout of the project
 
