@@ -51,9 +51,16 @@ foreach threshold 85 125
   set past_clear = "$&past_clear"
   echo "coarse: set below $past_set, clear above $past_clear"
 
-  * 0.05 C sweeps between 1 C beyond both brackets, each starting outside the band
-  let first = $past_clear - 1
-  let last = $past_set + 1
+  * 0.05 C sweeps from 1 C beyond both brackets, each starting outside the band;
+  * a coarse point inside the band can land on the other branch and close a
+  * bracket early, so the window is widened evenly to span at least 10 C
+  let gap = $past_set - $past_clear
+  let pad = 1
+  if gap < 8
+    let pad = 1 + (8 - gap) / 2
+  end
+  let first = $past_clear - pad
+  let last = $past_set + pad
   set first = "$&first"
   set last = "$&last"
   alterparam state=0

@@ -113,6 +113,13 @@ Temperature sweeps lost the hysteresis under signoff
    and solver_edges125. Plain ngspice follows one branch, shows one edge and
    gives the same trip points (84.975 C and 78.575 C at tt).
 
+Fine sweep ended inside the band at one mismatch sample
+   In a 30-sample func run at tt, sample 28's falling sweep ended high at
+   79.05 C, so no clear point was found. A coarse point at 80 C had landed
+   on the low branch although the die was still inside the band, which put
+   the clear bracket 1 C too high. The fine window is now widened evenly to
+   span at least 10 C, more than the widest band the limits allow.
+
 False re-arm windows
    Trapezoidal integration rang on the re-arm timer node after a window
    closed, which reopened the window without an input edge. The harness sets

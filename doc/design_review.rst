@@ -85,8 +85,8 @@ target of the review runs in ``bench/review/review.toml``.
      - Untrimmed error held small by design, range spacing a whole number of
        units, 45 us dwell, self-cascode sense mirror.
      - func and trim rows at every corner; mismatch samples at tt, where the
-       trimmed error is -0.73 to +0.03 C at 85 C and -1.08 to -0.33 C at
-       125 C (trim, signoff sim, 10 samples)
+       trimmed error is -0.63 to +0.13 C at 85 C and -0.83 to -0.33 C at
+       125 C (trim, signoff run in CI, 10 samples)
    * - R8
      - medium
      - The trim table read as if code 0 tripped coolest, and the kit's slope
@@ -188,11 +188,16 @@ target of the review runs in ``bench/review/review.toml``.
      - Taps placed from the whole circuit's VBE. The budget term is 0.45 C.
      - trip_error_125 rows
    * - R21
-     - low
+     - low, open
      - The untrimmed spread claim needs a larger pair.
      - The pair is 48 um2 per device; the block's 40-sample run gives 2.6 mV
        rms offset. The whole circuit's untrimmed trip at code 16 spreads from
-       -1.5 to +2.4 C (1.4 C rms) over 10 samples at tt (func, signoff sim).
+       -3.9 to +3.0 C (2.0 C rms) over 10 samples at tt (func, signoff run
+       in CI), and 30 samples (signoff sim) give a standard deviation of
+       2.1 C, from -4.6 to +5.7 C. The revision before the supply check
+       drew other samples, which gave -1.5 to +2.4 C over ten. The spread
+       is inside the ±8 C stretch row but above the 1.3 C the pair was
+       sized for; where the rest comes from is not looked into yet.
      - spread rows (stretch), 10 samples at tt
    * - R22
      - low

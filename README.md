@@ -39,28 +39,31 @@ and response benches set the die temperature themselves.
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function_tt, function (untrimmed, code 16) | func.err85_c / err125_c | ±2 C at tt, ±12 C | -0.03 / -0.38 C | -0.23 / -0.58 C | +0.28 / -0.08 C |
-| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.20 C | 6.40 / 6.30 C |
-| trip error after trim (no mismatch) | trim.err85_c / err125_c | ±4 C | -0.03 / -0.43 C | -0.23 / -0.58 C | +0.28 / -0.08 C |
+| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.30 C | 6.40 / 6.30 C |
+| trip error after trim (no mismatch) | trim.err85_c / err125_c | ±4 C | -0.03 / -0.38 C | -0.23 / -0.58 C | +0.28 / -0.08 C |
 | trim code found at 85 C, 1.8 V | trim.code | | 16 | 16 | 16 |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| response, slowest of four | response.*_us | at most 5 us | 0.95 us | 1.09 us | 0.80 us |
+| response, slowest of four | response.*_us | at most 5 us | 0.95 us | 1.09 us | 0.79 us |
 | start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 20.2 / 19.4 us | 23.4 / 22.8 us | 21.5 / 15.5 us |
 | start-up pulses | startup.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | supply current, VDD and VREF | iq.total_ua | at most 12 uA, tt | 5.29 uA | | |
 | bias start-up | bias.start_us | at most 20 us | 0 us | 0 us | 0 us |
 | bias loop, peak return ratio | bias.loop_peak | at most 0.8 | 0.40 | 0.42 | 0.39 |
 | power-up 2 C below the set point (own row) | startup_band.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| release after a RANGE or TRIM write (own rows) | rearm.range_release_us / trim_release_us | at most 10 us | 2.02 / 1.43 us | 2.65 / 1.79 us | 1.53 / 1.07 us |
+| release after a RANGE or TRIM write (own rows) | rearm.range_release_us / trim_release_us | at most 10 us | 2.02 / 1.43 us | 2.61 / 1.77 us | 1.53 / 1.09 us |
 | re-arm window, every select input and edge (own rows) | window.shortest_us / longest_us | 6 to 25 us | 11.4 / 11.6 us | 16.9 / 17.1 us | 7.5 / 7.7 us |
 | trim reach, smaller of both ranges (own rows) | trim.reach*_cool_c / reach*_hot_c | at least 12 C | 13.4 / 14.2 C | 13.4 / 14.3 C | 13.4 / 14.3 C |
 | trim step, largest and smallest (own rows) | trim.step_max_c / step_min_c | 0.5 to 1 C | 0.92 / 0.89 C | 0.92 / 0.89 C | 0.92 / 0.89 C |
 | clear offset (own rows) | trim.clear_units_min / max | 6.9 to 7.1 units | 7.00 / 7.00 | 7.00 / 7.00 | 7.00 / 7.00 |
 
-With mismatch (10 fixed-seed samples at tt, `signoff sim` of func and trim),
-the untrimmed trip at code 16 lies between -1.5 and +2.4 C of 85 C and
-between -1.8 and +2.0 C of 125 C (1.4 C rms), against the ±8 C stretch row.
-After the trim the error is -0.73 to +0.03 C at 85 C and -1.08 to -0.33 C at
-125 C, against ±4 C, with codes 15 to 19.
+With mismatch (10 fixed-seed samples at tt, func and trim in `signoff run`),
+the untrimmed trip at code 16 lies between -3.9 and +3.0 C of 85 C and
+between -4.0 and +2.8 C of 125 C (2.0 C rms), against the ±8 C stretch row.
+After the trim the error is -0.63 to +0.13 C at 85 C and -0.83 to -0.33 C at
+125 C, against ±4 C, with codes 12 to 20. A 30-sample func run at tt
+(`signoff sim`, same seeds first) gives a standard deviation of 2.1 C at
+85 C and 2.0 C at 125 C, from -4.6 to +5.7 C, above the 1.3 C that the
+input pair was sized for.
 
 The model, the controller, its flow and the layout are not built yet, so
 their rows have no figures.
