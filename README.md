@@ -39,7 +39,7 @@ and response benches set the die temperature themselves.
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | function_tt, function (untrimmed, code 16) | func.err85_c / err125_c | ±2 C at tt, ±12 C | -0.03 / -0.38 C | -0.23 / -0.58 C | +0.28 / -0.08 C |
-| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.30 C | 6.40 / 6.30 C |
+| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.25 C | 6.40 / 6.30 C |
 | trip error after trim (no mismatch) | trim.err85_c / err125_c | ±4 C | -0.03 / -0.38 C | -0.23 / -0.58 C | +0.28 / -0.08 C |
 | trim code found at 85 C, 1.8 V | trim.code | | 16 | 16 | 16 |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
