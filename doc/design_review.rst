@@ -289,7 +289,10 @@ target of the review runs in ``bench/review/review.toml``.
        rising edge lifts VSET by 11 mV through the capacitance of the tree
        gates and wells, and the comparator takes the kick as an alarm and
        selects the clear tap. The same dip with 10 us edges passes, and so
-       do 1 us steps to 1.55, 1.62 and 1.75 V.
+       do 1 us steps to 1.55, 1.62 and 1.75 V at 122 C. Inside the supply
+       range the kick still acts: a 1.98 to 1.62 to 1.98 V dip with 1 us
+       edges latches ALARM at 124 C, 0.9 C under the set point (7.5 mV on
+       VSET, plain ngspice on a copy of the deck).
      - Not fixed. VSET and VCLR need more capacitance or gate drives whose
        charge cancels on a supply step, or a re-arm on fast supply edges.
      - hot_dip row at 1.45 V, a recorded miss listed in signoff/pending;
