@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first circuit was built, with its cause
-and the fix that is now in the design or the benches.
+and the fix that is now in the design or the benches, or the fix still to be
+made. Every figure is from the schematic (no layout is drawn yet); each entry
+names the run that gave it.
 
 Circuit
 -------
@@ -42,7 +44,8 @@ Bias glitch of 14% at the RDY edge
 
 ALARM latched high after a deep supply dip
    A 2 us dip to 0.6 V at 80 C, inside the 85 C band at tt, left ALARM high
-   for good. The beta multiplier of lvt devices, with VBP held to VDD by its
+   for good (dip review deck at dip = 0.6, plain ngspice on a copy, and
+   ``signoff sim`` on commit a7cbe6a). The beta multiplier of lvt devices, with VBP held to VDD by its
    capacitor, keeps most of its current down to about 0.6 V, so the current
    detector saw no fault and RDY stayed high. The sense mirror starves the
    diode below about VBE + 0.3 V, so VBE sagged 38 mV, the comparator
@@ -50,19 +53,25 @@ ALARM latched high after a deep supply dip
    tap. RDY now also falls below a supply check, and a fault of either kind
    empties the RDY timer, so RDY rises 20 us after the supply is back. The
    start-up kick stays on the current detector alone, because the check's
-   sink grows with the kicked current and held the kick on.
+   sink grows with the kicked current and held the kick on. The same check
+   moves RDY on a 1 ms supply ramp from 0.60 to 0.76 V of supply, where the
+   sense diode had no headroom, to 1.36 to 1.44 V (bias_slow block bench,
+   tt, -40 to 140 C, before and after).
 
 Supply check too low when hot
    The first check compared VDD with a second pnp_05v5 plus the vsg of a
    pfet_01v8_lvt. Its trip fell with temperature faster than the
    comparator's working supply, from 1.46 V at ss and -40 C to 0.64 V at ff
-   and 140 C, so at the fast corner and 122 C dips to 0.85 and 0.95 V
-   latched ALARM on a die inside the 125 C band. The check is now a
+   and 140 C (bias_supply block bench on a copy), so at the fast corner and
+   122 C dips to 0.85 and 0.95 V latched ALARM on a die inside the 125 C band
+   (hot_dip review rows). The check is now a
    pfet_01v8 of W = 0.42 um, L = 16 um with its gate at VSS against half a
    unit. It runs near its zero-temperature-coefficient point and trips at
-   1.31 to 1.48 V at tt, ss and ff from -40 to 140 C
-   (bench/blocks/bias_supply.spice), 0.14 V under the lowest supply and
-   about 0.2 V over what the comparator and the sense diode need.
+   1.31 to 1.48 V at tt, ss and ff from -40 to 140 C, and at 1.29 to 1.54 V
+   with the resistor corners crossed (bench/blocks/bias_supply.spice, by hand
+   at ss and ff), so 0.08 V under the lowest supply at worst. Slow supply
+   ramps at 84, 86, 124 and 126 C (R33) show the comparator still deciding
+   down to the trip.
 
 pfet_01v8_lvt has no model at L = 0.15 um
    ngspice reports that it cannot find a valid model name. Every lvt PMOS is
@@ -119,6 +128,15 @@ Fine sweep ended inside the band at one mismatch sample
    on the low branch although the die was still inside the band, which put
    the clear bracket 1 C too high. The fine window is now widened evenly to
    span at least 10 C, more than the widest band the limits allow.
+
+ALARM latched by a fast supply edge (not fixed)
+   At the fast corner and 122 C, a 20 us dip from 1.98 V to 1.45 V with 1 us
+   edges left ALARM high on a die 2.9 C under the 125 C set point
+   (hot_dip review row at 1.45 V). The rising edge lifts VSET by 11 mV
+   through the gate and well capacitance of the tap trees, the comparator
+   takes it as an alarm and selects the clear tap. With 10 us edges the
+   same dip passes. The fix, more capacitance on VSET and VCLR or drives
+   whose charge cancels, is still to be made (R32).
 
 False re-arm windows
    Trapezoidal integration rang on the re-arm timer node after a window

@@ -92,9 +92,9 @@ mos('nfet_01v8', 'MINVN', 0.42, 0.15, 600, 760, 'KICK', 'SENSE', 'VSS', 'VSS', '
 # supply check: supok high once vdd clears the vsg of a long pfet_01v8 at half a
 # unit, close to its zero-temperature-coefficient point; the kick stays on the
 # current detector alone, since the check's sink grows with the kicked current
-text('supply check, supok high above 1.31 to 1.48 V at tt, ss and ff', 1900, -560)
+text('supply check, supok high above 1.29 to 1.54 V', 1900, -560)
 mos('pfet_01v8', 'MSUPP', 0.42, 16, 1900, -400, 'SUPOK', 'VSS', 'VDD', 'VDD',
-    'near zero tc, trips 0.14 V under 1.62 V and 0.2 V over what the comparator needs')
+    'near zero tc, trips 1.29 to 1.54 V over every corner and its crossings, under 1.62 V')
 mos('nfet_01v8', 'MSUPN', 5, 2, 1900, -200, 'SUPOK', 'VBN', 'VSS', 'VSS', 'half a unit, lowers the trip at ss and 140 C')
 
 # fault = nand(sense, supok)

@@ -162,13 +162,13 @@ C {lab_pin.sym} 1180 1520 0 0 {name=p108 lab=SENSE}
 C {lab_pin.sym} 1220 1550 0 0 {name=p109 lab=VSS}
 C {lab_pin.sym} 1220 1520 0 0 {name=p110 lab=VSS}
 T {minimum, keeps sense lightly loaded} 1180 1565 0 0 0.2 0.2 {}
-T {supply check, supok high above 1.31 to 1.48 V at tt, ss and ff} 3800 -1120 0 0 0.3 0.3 {}
+T {supply check, supok high above 1.29 to 1.54 V} 3800 -1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -800 0 0 {name=MSUPP W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 -770 0 0 {name=p111 lab=SUPOK}
 C {lab_pin.sym} 3780 -800 0 0 {name=p112 lab=VSS}
 C {lab_pin.sym} 3820 -830 0 0 {name=p113 lab=VDD}
 C {lab_pin.sym} 3820 -800 0 0 {name=p114 lab=VDD}
-T {near zero tc, trips 0.14 V under 1.62 V and 0.2 V over what the comparator needs} 3780 -755 0 0 0.2 0.2 {}
+T {near zero tc, trips 1.29 to 1.54 V over every corner and its crossings, under 1.62 V} 3780 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -400 0 0 {name=MSUPN W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 -430 0 0 {name=p115 lab=SUPOK}
 C {lab_pin.sym} 3780 -400 0 0 {name=p116 lab=VBN}

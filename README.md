@@ -31,8 +31,9 @@ RANGE -+--------------+          TRIM, RANGE ------>+------------+              
 ## Results
 
 Whole circuit, schematic with estimated wire loads (no layout is drawn yet).
-Each figure comes from the `signoff sim` run of the named bench of
-`signoff/hohta.toml` at the named corner; slow_cold is ss, 1.62 V, high
+Each figure comes from the named bench of `signoff/hohta.toml` at the named
+corner, in the `signoff run` of `.ci/run` on a clean clone (iq, startup and
+bias were also run alone with `signoff sim`, with the same figures); slow_cold is ss, 1.62 V, high
 resistors and capacitors, and fast_hot is ff, 1.98 V, low ones. Trip, chatter
 and response benches set the die temperature themselves.
 
