@@ -39,7 +39,7 @@ signoff: netlists
 lock:
 	signoff lock
 
-# design-review runs at typical
+# design-review runs, at tt except the hot dips
 review: review-trim review-dip review-range review-hotdip
 
 review-trim: netlists
@@ -49,7 +49,7 @@ review-trim: netlists
 review-dip: netlists
 	signoff sim $(REVIEW) dip --corner tt --out build/signoff/review.dip
 
-# a recorded miss: the supply checks trip too low at the fast corner when hot
+# dips at the fast corner and 122 C; the one to 1.45 V is a recorded miss
 review-hotdip: netlists
 	signoff sim $(REVIEW) hotdip --corner fast_hot --out build/signoff/review.hotdip
 
