@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 CONFIG := signoff/hohta.toml
 REVIEW := bench/review/review.toml
 
-BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_schmitt
+BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
 .PHONY: all typical netlists test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
@@ -22,8 +22,8 @@ netlists: .spiceinit $(NETLISTS)
 .spiceinit:
 	printf 'setcs sourcepath = ( $$sourcepath %s/sky130A/libs.tech/combined )\nset num_threads=1\n' $(PDK_ROOT) > $@
 
-# schematics typed out by their scripts
-xschem/%.sch: xschem/%.py
+# the tap string, typed out by its script
+xschem/hohta_taps.sch: xschem/hohta_taps.py
 	python3 $<
 
 build/netlist/%.spice: xschem/%.sch

@@ -4,6 +4,7 @@ hohta chatter: the active tap ramped 20 mV in 1 ms through the trip with 1 mV pp
 .include build/netlist/hohta_sense.spice
 .include build/netlist/hohta_taps.spice
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice

@@ -4,6 +4,7 @@ hohta func: trip points and hysteresis at mid code, both ranges, dc temperature 
 .include build/netlist/hohta_sense.spice
 .include build/netlist/hohta_taps.spice
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice

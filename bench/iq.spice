@@ -4,6 +4,7 @@ hohta iq: current from VDD and VREF together, averaged over a settled window aft
 .include build/netlist/hohta_sense.spice
 .include build/netlist/hohta_taps.spice
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice

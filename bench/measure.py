@@ -429,8 +429,8 @@ def figures_range(folder, vdd):
 def figures_window(folder, vdd):
     names = ["v(trim0_src)", "v(trim1_src)", "v(trim2_src)", "v(trim3_src)", "v(trim4_src)",
              "v(range_src)"]
-    wave = read_table(folder / "window", ["time", "v(xdut.xcomp.arm)"] + names)
-    lengths = windows(wave["time"], wave["v(xdut.xcomp.arm)"], [wave[name] for name in names], vdd)
+    wave = read_table(folder / "window", ["time", "v(xdut.arm)"] + names)
+    lengths = windows(wave["time"], wave["v(xdut.arm)"], [wave[name] for name in names], vdd)
     return {"shortest_us": 1e6 * min(lengths), "longest_us": 1e6 * max(lengths)}, []
 
 

@@ -4,6 +4,7 @@ hohta startup in the band: power-up 2 C below this corner's own set point, both 
 .include build/netlist/hohta_sense.spice
 .include build/netlist/hohta_taps.spice
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice

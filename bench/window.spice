@@ -4,6 +4,7 @@ hohta window: each select input alone, both edges, opens the re-arm window that 
 .include build/netlist/hohta_sense.spice
 .include build/netlist/hohta_taps.spice
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice
@@ -23,8 +24,8 @@ vrange range_src 0 pwl(0 0 520u 0 520.001u {vdd} 570u {vdd} 570.001u 0)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xdut.xcomp.arm) v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src) v(range_src)
+save v(xdut.arm) v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src) v(range_src)
 tran 20n 620u 0 0.2u
-wrdata window v(xdut.xcomp.arm) v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src) v(range_src)
+wrdata window v(xdut.arm) v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src) v(range_src)
 .endc
 .end

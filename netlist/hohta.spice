@@ -1,11 +1,12 @@
-* hohta: over-temperature trip, the five leaves joined with estimated wire loads
+* hohta: over-temperature trip, the six leaves joined with estimated wire loads
 
 .subckt hohta VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE ALARM
 
 xbias VDD VSS VBP RDY hohta_bias
 xsense VDD VSS VBP VBE hohta_sense
 xtaps VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE VSET VCLR hohta_taps
-xcomp VDD VSS VBP VBE VSET VCLR RDY RANGE TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT hohta_comp
+xcomp VDD VSS VBP VBE VSET VCLR RDY ARM OUT hohta_comp
+xrearm VDD VSS VBP RANGE TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] ARM hohta_rearm
 xschmitt VDD VSS OUT RDY ALARM hohta_schmitt
 
 * estimated wire loads, 0.1 fF/um of metal 2 over the block spacing
@@ -15,6 +16,7 @@ cwire_vset VSET VSS 10f
 cwire_vclr VCLR VSS 10f
 cwire_rdy RDY VSS 25f
 cwire_out OUT VSS 5f
+cwire_arm ARM VSS 10f
 cwire_range RANGE VSS 20f
 cwire_trim4 TRIM[4] VSS 20f
 cwire_trim3 TRIM[3] VSS 20f

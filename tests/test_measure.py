@@ -403,7 +403,7 @@ def test_an_edge_without_a_window_fails():
 def test_window_figures_pick_shortest_and_longest_in_either_order(tmp_path):
     for lengths in ([7e-6, 12e-6, 9e-6, 10e-6, 8e-6, 11e-6], [12e-6, 7e-6, 11e-6, 8e-6, 10e-6, 9e-6]):
         t, arm, inputs = window_case(lengths)
-        columns = {"time": t, "v(xdut.xcomp.arm)": arm}
+        columns = {"time": t, "v(xdut.arm)": arm}
         for k, name in enumerate(["v(trim0_src)", "v(trim1_src)", "v(trim2_src)", "v(trim3_src)",
                                   "v(trim4_src)", "v(range_src)"]):
             columns[name] = inputs[k] if k < 2 else 0 * t

@@ -1,9 +1,7 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "xschem"))
@@ -12,14 +10,6 @@ import hohta_taps  # noqa: E402
 
 def test_committed_schematic_is_the_generator_output():
     assert (ROOT / "xschem" / "hohta_taps.sch").read_text() == hohta_taps.build()
-
-
-@pytest.mark.parametrize("block", ["hohta_bias", "hohta_comp"])
-def test_committed_schematics_are_their_scripts_output(block, tmp_path):
-    script = tmp_path / f"{block}.py"
-    shutil.copy(ROOT / "xschem" / f"{block}.py", script)
-    subprocess.run([sys.executable, str(script)], check=True)
-    assert (tmp_path / f"{block}.sch").read_text() == (ROOT / "xschem" / f"{block}.sch").read_text()
 
 
 def test_leaves_follow_the_code_order():

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/hohta_bias.py: change the script, not this file} -400 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=VBP}

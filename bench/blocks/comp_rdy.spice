@@ -6,6 +6,7 @@
 .param vhys=12.4m
 .param ibias=250n
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 
 vdd vdd 0 {vdd}
 * bias diode on its own supply, so i(vdd) is the block alone
@@ -41,7 +42,8 @@ rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
 
-xdut vdd 0 vbp vbe vset vclr rdy range t4 t3 t2 t1 t0 out hohta_comp
+xdut vdd 0 vbp vbe vset vclr rdy arm out hohta_comp
+xrearm vdd 0 vbp range t4 t3 t2 t1 t0 arm hohta_rearm
 cout out 0 10f
 
 .control

@@ -4,6 +4,7 @@ hohta hot dip: RANGE 1, die at 122 C inside the 125 C band, supply down to the d
 .include build/netlist/hohta_sense.spice
 .include build/netlist/hohta_taps.spice
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice

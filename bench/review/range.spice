@@ -4,6 +4,7 @@ hohta range: RANGE 0 to 1 at 121 C must release ALARM, 1 to 0 at 100 C must asse
 .include build/netlist/hohta_sense.spice
 .include build/netlist/hohta_taps.spice
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice

@@ -1,4 +1,4 @@
-* hohta_comp re-arm window length, out held high with vbe below vset
+* hohta_rearm window length, out held high with vbe below vset
 .lib sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
@@ -6,6 +6,7 @@
 .param vhys=12.4m
 .param ibias=250n
 .include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
 
 vdd vdd 0 {vdd}
 * bias diode on its own supply, so i(vdd) is the block alone
@@ -38,12 +39,13 @@ rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
 
-xdut vdd 0 vbp vbe vset vclr rdy range t4 t3 t2 t1 t0 out hohta_comp
+xdut vdd 0 vbp vbe vset vclr rdy arm out hohta_comp
+xrearm vdd 0 vbp range t4 t3 t2 t1 t0 arm hohta_rearm
 cout out 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.clr) v(xdut.tc)
+save v(vdd) v(xdut.clr) v(xrearm.tc)
 
 foreach bias 250n 175n 325n
   alterparam ibias=$bias
@@ -53,7 +55,7 @@ foreach bias 250n 175n 325n
   meas tran window_range trig at=20u targ v(xdut.clr) val=$&half rise=1 td=20u
   meas tran window_trim_rise trig at=60u targ v(xdut.clr) val=$&half rise=1 td=60u
   meas tran window_trim_fall trig at=100u targ v(xdut.clr) val=$&half rise=1 td=100u
-  meas tran tc_min_range min v(xdut.tc) from=20u to=21u
+  meas tran tc_min_range min v(xrearm.tc) from=20u to=21u
   echo "ibias = $bias"
   print window_range window_trim_rise window_trim_fall tc_min_range
 end
