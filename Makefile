@@ -8,7 +8,7 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
+.PHONY: all typical netlists layout test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
 
 all: typical
 
@@ -29,6 +29,17 @@ xschem/hohta_taps.sch: xschem/hohta_taps.py
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist $<
+
+# drawn core: one magic script a cell, gds and mag under build/layout
+DRAWN := hohta_comp hohta_schmitt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
 
 test: netlists
 	python3 -m pytest -q tests
