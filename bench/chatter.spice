@@ -13,7 +13,7 @@ hohta chatter: the active tap ramped 20 mV in 1 ms through the trip with 1 mV pp
 
 vdd vdd 0 {vdd}
 vramp ramp 0 dc {vstart} pwl(0 {vstart} 20u {vstart} 40u {vlow} 100u {vlow} 1.1m {vhigh} 1.12m {vhigh})
-vripple vref_src ramp dc 0 sin(0 {ripple} 100k)
+vripple vref_src ramp dc 0 ac 1 sin(0 {ripple} 100k)
 vrange range_src 0 {range*vdd}
 vtrim4 trim4_src 0 {vdd}
 vtrim3 trim3_src 0 0
@@ -25,11 +25,15 @@ vtrim0 trim0_src 0 0
 vwindow window 0 pwl(0 0 100u 0 100.01u 1 1.1m 1 1.10001m 0)
 rwindow window 0 1meg
 
+* marks the flat stretch before the ramp where the tap's ripple is read
+vquiet quiet 0 pwl(0 0 60u 0 60.01u 1 99.99u 1 100u 0)
+rquiet quiet 0 1meg
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(window) v(xdut.vbe) v(xdut.vset) v(vref_src)
+save v(alarm) v(window) v(quiet) v(xdut.vbe) v(xdut.vset) v(vref_src)
 
 foreach case 85 125
   if $case = 125
@@ -45,17 +49,27 @@ foreach case 85 125
   let start = (vbe - 0.040) / ratio
   let low = (vbe - 0.010) / ratio
   let high = (vbe + 0.010) / ratio
-  let ripple = 0.0005 / ratio
-  alterparam vstart = $&start
-  alterparam vlow = $&low
-  alterparam vhigh = $&high
-  alterparam ripple = $&ripple
+  set start = "$&start"
+  set low = "$&low"
+  set high = "$&high"
+  alterparam vstart = $start
+  reset
+  option temp=$case
+
+  * the string and the tap capacitors attenuate the ripple, so its source is
+  * sized from the tap's own response at 100 kHz, released state
+  ac lin 1 100k 100k
+  let ripple = 0.0005 / mag(v(xdut.vset))
+  set ripple = "$&ripple"
+  alterparam vlow = $low
+  alterparam vhigh = $high
+  alterparam ripple = $ripple
   reset
   option temp=$case
 
   * released first: VCLR lies below VBE at the start
   tran 0.2u 1.12m 0 0.5u
-  wrdata chatter_$case v(alarm) v(window)
+  wrdata chatter_$case v(alarm) v(window) v(quiet) v(xdut.vset)
   alterparam vstart = 1.2
   alterparam vlow = 1.2
   alterparam vhigh = 1.2

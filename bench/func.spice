@@ -31,46 +31,44 @@ foreach threshold 85 125
   end
   alterparam state=0
   reset
-  let low = $threshold - 35
-  let high = $threshold + 25
+  let low = $threshold - 30
+  let high = $threshold + 22
   set low = "$&low"
   set high = "$&high"
 
-  * 1 C sweeps from outside the band bracket both edges: past the last low point
-  * on the way up, and past the last high point on the way down
-  dc temp $low $high 1
+  * 2 C sweeps from outside the band bracket both edges: past the last low
+  * point on the way up, and past the last high point on the way down
+  dc temp $low $high 2
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
-  let past_set = $low + vecmax((v(alarm) lt half) * index) + 1
+  let past_set = $low + 2 * vecmax((v(alarm) lt half) * index) + 2
   set past_set = "$&past_set"
   alterparam state=1
   reset
-  dc temp $high $low -1
+  dc temp $high $low -2
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
-  let past_clear = $high - vecmax((v(alarm) gt half) * index) - 1
+  let past_clear = $high - 2 * vecmax((v(alarm) gt half) * index) - 2
   set past_clear = "$&past_clear"
   echo "coarse: set below $past_set, clear above $past_clear"
 
-  * 0.05 C sweeps from 1 C beyond both brackets, each starting outside the band;
-  * a coarse point inside the band can land on the other branch and close a
-  * bracket early, so the window is widened evenly to span at least 10 C
-  let gap = $past_set - $past_clear
-  let pad = 1
-  if gap < 8
-    let pad = 1 + (8 - gap) / 2
-  end
-  let first = $past_clear - pad
-  let last = $past_set + pad
+  * 0.05 C sweeps over each bracket and 0.5 C beyond it, in the direction of
+  * the coarse sweep that found it
+  let first = $past_set - 2.5
+  let last = $past_set + 0.5
   set first = "$&first"
   set last = "$&last"
   alterparam state=0
   reset
   dc temp $first $last 0.05
   wrdata func_up_$threshold v(alarm)
+  let first = $past_clear + 2.5
+  let last = $past_clear - 0.5
+  set first = "$&first"
+  set last = "$&last"
   alterparam state=1
   reset
-  dc temp $last $first -0.05
+  dc temp $first $last -0.05
   wrdata func_down_$threshold v(alarm)
 end
 .endc

@@ -121,6 +121,15 @@ def window(x, marker):
     return x[inside[0]], x[inside[-1]]
 
 
+def peak_to_peak(t, y, marker):
+    """Swing of y while a 0/1 marker is high."""
+    start, stop = window(t, marker)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("the window holds fewer than three points")
+    return float(np.max(y[inside]) - np.min(y[inside]))
+
+
 def edges_in_window(t, alarm, vdd, start, stop, first_state):
     """ALARM edges between start and stop, after checking the state at start."""
     state = state_at(t, alarm, vdd, start)
@@ -327,10 +336,23 @@ def figures_func(folder, vdd, threshold):
 
 @each_threshold
 def figures_chatter(folder, vdd, threshold):
-    wave = read_table(folder / f"chatter_{threshold}", ["time", "v(alarm)", "v(window)"])
+    wave = read_table(folder / f"chatter_{threshold}",
+                      ["time", "v(alarm)", "v(window)", "v(quiet)", "v(xdut.vset)"])
     start, stop = window(wave["time"], wave["v(window)"])
     edges = edges_in_window(wave["time"], wave["v(alarm)"], vdd, start, stop, "low")
-    return {f"edges{threshold}": edges}
+    ripple = peak_to_peak(wave["time"], wave["v(xdut.vset)"], wave["v(quiet)"])
+    return {f"edges{threshold}": edges, f"ripple{threshold}_mv": 1e3 * ripple}
+
+
+@each_threshold
+def figures_supply(folder, vdd, threshold):
+    figures = {}
+    for case, state in (("set", "low"), ("clear", "high")):
+        wave = read_table(folder / f"supply_{case}_{threshold}", ["time", "v(alarm)", "v(window)"])
+        start, stop = window(wave["time"], wave["v(window)"])
+        figures[f"{case}{threshold}_edges"] = edges_in_window(
+            wave["time"], wave["v(alarm)"], vdd, start, stop, state)
+    return figures
 
 
 @each_threshold
@@ -442,6 +464,7 @@ BENCHES = {
     "iq": figures_iq,
     "func": figures_func,
     "chatter": figures_chatter,
+    "supply": figures_supply,
     "response": figures_response,
     "startup": figures_startup,
     "startup_band": figures_startup_band,

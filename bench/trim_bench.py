@@ -27,7 +27,7 @@ SETTLE = 100e-6
 DWELL = 45e-6
 START_CODE = 16
 THRESHOLDS = (85, 125)
-SWEEPS = {85: (55, 110), 125: (95, 150)}
+SWEEPS = {85: (55, 111), 125: (95, 151)}
 SPAN_SWEEP = (60, 150)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,22 +107,14 @@ def sweep_deck(header, netlist, code, vdd):
         sweeps.append(f"""alterparam range={index}
 alterparam state=0
 reset
-dc temp {first} {last} 1
+dc temp {first} {last} 2
 let half = v(vdd)[0] / 2
 let index = vector(length(v(alarm)))
-let past_set = {first} + vecmax((v(alarm) lt half) * index) + 1
-set past_set = "$&past_set"
-alterparam state=1
-reset
-dc temp {last} {first} -1
-let half = v(vdd)[0] / 2
-let index = vector(length(v(alarm)))
-let past_clear = {last} - vecmax((v(alarm) gt half) * index) - 1
-let fine_first = past_clear - 1
+let past_set = {first} + 2 * vecmax((v(alarm) lt half) * index) + 2
+let fine_first = past_set - 2.5
 set fine_first = "$&fine_first"
-let fine_last = $past_set + 1
+let fine_last = past_set + 0.5
 set fine_last = "$&fine_last"
-alterparam state=0
 reset
 dc temp $fine_first $fine_last 0.05
 wrdata trimmed_{threshold} v(alarm)""")
@@ -146,20 +138,11 @@ save v(alarm) v(vdd)
 """
 
 
-def span_deck(header, netlist, vdd):
-    """Diode voltage over temperature and the set tap of every code in both ranges."""
-    lines = []
-    for index, threshold in enumerate(THRESHOLDS):
-        lines.append(f"option temp={threshold}")
-        lines.append(f"alter vrange dc={index * vdd}")
-        for code in range(32):
-            for bit in range(5):
-                lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}")
-            lines.append("op")
-            lines.append(f'echo "tap {threshold} {code} $&v(xdut.vset) $&v(xdut.vclr)" >> taps')
+def diode_deck(header, netlist, vdd):
+    """Diode voltage of the whole circuit over temperature."""
     bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 0" for bit in range(4, -1, -1))
     first, last = SPAN_SWEEP
-    return f"""hohta trim reach and step at {vdd} V
+    return f"""hohta diode voltage at {vdd} V
 {includes(header, netlist)}
 
 vdd vdd 0 {vdd}
@@ -171,9 +154,45 @@ vrange range_src 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xdut.vbe) v(xdut.vset) v(xdut.vclr)
-dc temp {first} {last} 1
+save v(xdut.vbe)
+dc temp {first} {last} 2
 wrdata diode v(xdut.vbe)
+.endc
+.end
+"""
+
+
+def taps_deck(header, netlist, vdd):
+    """Set and clear tap of every code in both ranges, from the taps block alone.
+
+    The trees carry no dc current, so the comparator that loads them in the
+    whole circuit moves no tap; the block alone solves in a fraction of the time.
+    """
+    lines = []
+    for index, threshold in enumerate(THRESHOLDS):
+        lines.append(f"option temp={threshold}")
+        lines.append(f"alter vrange dc={index * vdd}")
+        for code in range(32):
+            for bit in range(5):
+                lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}")
+            lines.append("op")
+            lines.append(f'echo "tap {threshold} {code} $&v(vset) $&v(vclr)" >> taps')
+    bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 1k"
+                     for bit in range(4, -1, -1))
+    return f"""hohta taps of every code at {vdd} V
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+vref vref_src 0 1.2
+rref vref_src vref 1k
+vrange range_src 0 0
+rrange range_src range 1k
+{bits}
+xtaps vdd 0 vref trim4 trim3 trim2 trim1 trim0 range vset vclr hohta_taps
+
+.control
+set num_threads=1
 {chr(10).join(lines)}
 .endc
 .end
@@ -181,7 +200,7 @@ wrdata diode v(xdut.vbe)
 
 
 def read_taps(path):
-    """Set and clear taps from the span deck's `tap THRESHOLD CODE VSET VCLR` lines."""
+    """Set and clear taps from the taps deck's `tap THRESHOLD CODE VSET VCLR` lines."""
     if not Path(path).is_file():
         raise measure.MeasureError(f"{path}: missing")
     taps = {threshold: {} for threshold in THRESHOLDS}
@@ -278,7 +297,8 @@ def span(folder, header, netlist, vdd):
     taps = folder / "taps"
     if taps.exists():
         taps.unlink()
-    run_ngspice(folder, "span", span_deck(header, netlist, vdd))
+    run_ngspice(folder, "diode", diode_deck(header, netlist, vdd))
+    run_ngspice(folder, "taps", taps_deck(header, netlist, vdd))
     diode = measure.read_table(folder / "diode", ["temp-sweep", "v(xdut.vbe)"])
     return reach(diode["temp-sweep"], diode["v(xdut.vbe)"], read_taps(taps))
 

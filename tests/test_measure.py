@@ -143,6 +143,69 @@ def test_edges_in_window_wrong_start_fails():
         measure.edges_in_window(t, y, VDD, 100e-6, 900e-6, "low")
 
 
+def test_peak_to_peak_of_a_known_ripple():
+    t = np.linspace(0, 200e-6, 20001)
+    tap = 0.5 + 0.5e-3 * np.sin(2 * np.pi * 100e3 * t) + np.where(t < 60e-6, 0.02, 0.0)
+    marker = ((t >= 60e-6) & (t <= 100e-6)).astype(float)
+    assert measure.peak_to_peak(t, tap, marker) == pytest.approx(1e-3, rel=1e-3)
+    assert measure.peak_to_peak(t, 2 * tap, marker) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_peak_to_peak_needs_its_window():
+    t = np.linspace(0, 1e-4, 101)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.peak_to_peak(t, np.sin(t), np.zeros_like(t))
+    marker = np.zeros_like(t)
+    marker[50] = 1
+    with pytest.raises(MeasureError, match="fewer than three"):
+        measure.peak_to_peak(t, np.sin(t), marker)
+
+
+def test_chatter_figures_from_files(tmp_path):
+    t = np.linspace(0, 1.12e-3, 11201)
+    window = ((t > 100e-6) & (t < 1.1e-3)).astype(float)
+    quiet = ((t > 60e-6) & (t < 100e-6)).astype(float)
+    tap = 0.49 + 0.5e-3 * np.sin(2 * np.pi * 100e3 * t)
+    alarm = np.where(t > 600e-6, VDD, 0.0)
+    for threshold in (85, 125):
+        write_table(tmp_path / f"chatter_{threshold}", {"time": t, "v(alarm)": alarm, "v(window)": window,
+                                                        "v(quiet)": quiet, "v(xdut.vset)": tap})
+    figures, errors = measure.figures_chatter(tmp_path, VDD)
+    assert errors == []
+    assert figures["edges85"] == 1 and figures["edges125"] == 1
+    assert figures["ripple85_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def supply_case(path, alarm_edges, start_high):
+    t = np.linspace(0, 400e-6, 40001)
+    alarm = np.full_like(t, VDD if start_high else 0.0)
+    for edge in alarm_edges:
+        alarm = np.where(t >= edge, VDD - alarm, alarm)
+    window = ((t > 99e-6) & (t < 400e-6)).astype(float)
+    write_table(path, {"time": t, "v(alarm)": alarm, "v(window)": window})
+
+
+def test_supply_figures_count_wrong_edges(tmp_path):
+    for threshold in (85, 125):
+        supply_case(tmp_path / f"supply_set_{threshold}", [150e-6, 152e-6], start_high=False)
+        supply_case(tmp_path / f"supply_clear_{threshold}", [30e-6], start_high=False)
+    supply_case(tmp_path / "supply_clear_125", [], start_high=True)
+    supply_case(tmp_path / "supply_set_125", [50e-6, 60e-6, 260e-6], start_high=False)
+    figures, errors = measure.figures_supply(tmp_path, VDD)
+    assert errors == []
+    assert figures["set85_edges"] == 2 and figures["clear85_edges"] == 0
+    assert figures["set125_edges"] == 1 and figures["clear125_edges"] == 0
+
+
+def test_supply_figures_fail_on_a_wrong_start(tmp_path):
+    for case in ("set", "clear"):
+        supply_case(tmp_path / f"supply_{case}_85", [30e-6], start_high=False)
+    figures, errors = measure.figures_supply(tmp_path, VDD)
+    assert figures == {}
+    assert any("high when the window opens" in error for error in errors)
+    assert any("125 C" in error and "missing" in error for error in errors)
+
+
 def test_window_marker():
     t = np.linspace(0, 1e-3, 1001)
     marker = ((t > 100e-6) & (t < 900e-6)).astype(float)

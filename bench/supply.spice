@@ -1,0 +1,112 @@
+hohta supply steps: VDD stepped between 1.62 and 1.98 V on a die 1 C inside either trip point, both ranges
+.lib sky130.lib.spice tt
+.include build/netlist/hohta_bias.spice
+.include build/netlist/hohta_sense.spice
+.include build/netlist/hohta_taps.spice
+.include build/netlist/hohta_comp.spice
+.include build/netlist/hohta_rearm.spice
+.include build/netlist/hohta_schmitt.spice
+.include netlist/hohta.spice
+.include bench/harness.spice
+.param vdd=1.8 vref=1.2 range=0 vstart=1.2 fast=100n slow=1u
+
+* the corner's supply, then 1.62, 1.98, 1.62, 1.98 and back, held 30 us each,
+* first with fast edges and then with slow ones
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd}
++ 100u {vdd} {100u+fast} 1.62 130u 1.62 {130u+fast} 1.98 160u 1.98 {160u+fast} 1.62
++ 190u 1.62 {190u+fast} 1.98 220u 1.98 {220u+fast} {vdd}
++ 250u {vdd} {250u+slow} 1.62 280u 1.62 {280u+slow} 1.98 310u 1.98 {310u+slow} 1.62
++ 340u 1.62 {340u+slow} 1.98 370u 1.98 {370u+slow} {vdd})
+
+* the starting state is reached from outside the band: VREF holds the taps
+* 40 mV away from VBE through start-up, then returns to 1.2 V
+vref vref_src 0 dc {vref} pwl(0 0 10u {vstart} 60u {vstart} 70u {vref})
+
+* logic inputs follow the supply, as a microcontroller's would
+erange range_src 0 vdd 0 {range}
+etrim4 trim4_src 0 vdd 0 1
+vtrim3 trim3_src 0 0
+vtrim2 trim2_src 0 0
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+
+* marks the steps for the edge count
+vwindow window 0 pwl(0 0 99u 0 99.01u 1 400u 1)
+rwindow window 0 1meg
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(alarm) v(vdd) v(window) v(xdut.vbe) v(xdut.vset) v(vref_src)
+
+foreach threshold 85 125
+  if $threshold = 125
+    alterparam range=1
+  end
+  alterparam vstart = 1.2
+  alterparam state=0
+  reset
+  let low = $threshold - 30
+  let high = $threshold + 22
+  set low = "$&low"
+  set high = "$&high"
+
+  * this corner's own set and clear points: 2 C sweeps from outside the band,
+  * then 0.05 C over each bracket; the last point on the starting branch counts
+  dc temp $low $high 2
+  let half = v(vdd)[0] / 2
+  let index = vector(length(v(alarm)))
+  let fine_first = $low + 2 * vecmax((v(alarm) lt half) * index) - 0.5
+  set fine_first = "$&fine_first"
+  dc temp $fine_first $high 0.05
+  let half = v(vdd)[0] / 2
+  let index = vector(length(v(alarm)))
+  let value = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 0.5)
+  set setpoint = "$&value"
+  alterparam state=1
+  reset
+  dc temp $high $low -2
+  let half = v(vdd)[0] / 2
+  let index = vector(length(v(alarm)))
+  let fine_first = $high - 2 * vecmax((v(alarm) gt half) * index) + 0.5
+  set fine_first = "$&fine_first"
+  dc temp $fine_first $low -0.05
+  let half = v(vdd)[0] / 2
+  let index = vector(length(v(alarm)))
+  let value = $fine_first - 0.05 * (vecmax((v(alarm) gt half) * index) + 0.5)
+  set clearpoint = "$&value"
+  echo "supply $threshold: set point $setpoint C, clear point $clearpoint C"
+
+  * die 1 C under the set point, released first
+  let value = $setpoint - 1
+  set die = "$&value"
+  alterparam state=0
+  reset
+  option temp=$die
+  op
+  let value = (v(xdut.vbe) - 0.040) * v(vref_src) / v(xdut.vset)
+  set start = "$&value"
+  alterparam vstart = $start
+  reset
+  option temp=$die
+  tran 20n 400u 0 0.5u uic
+  wrdata supply_set_$threshold v(alarm) v(window)
+
+  * die 1 C over the clear point, in alarm first
+  let value = $clearpoint + 1
+  set die = "$&value"
+  alterparam vstart = 1.2
+  reset
+  option temp=$die
+  op
+  let value = (v(xdut.vbe) + 0.040) * v(vref_src) / v(xdut.vset)
+  set start = "$&value"
+  alterparam vstart = $start
+  reset
+  option temp=$die
+  tran 20n 400u 0 0.5u uic
+  wrdata supply_clear_$threshold v(alarm) v(window)
+end
+.endc
+.end
