@@ -8,7 +8,7 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists layout test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
+.PHONY: all typical netlists layout crossings test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
 
 all: typical
 
@@ -76,6 +76,10 @@ blocks: netlists
 		echo "ngspice $$deck"; \
 		ngspice -b $$deck > build/blocks/$$(basename $$deck .spice).log 2>&1 || exit 1; \
 	done
+
+# block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: netlists
+	python3 bench/crossings.py
 
 clean:
 	rm -rf build .spiceinit
