@@ -19,9 +19,25 @@ CROSSINGS = {
     "ff_hot": ("ff", 1.62, 140, "nom", "nom"),
     "ss_rc_low": ("ss", 1.62, -40, "low", "low"),
     "ff_rc_high": ("ff", 1.62, 140, "high", "high"),
+    "res_high_85": ("tt", 1.8, 85, "high", "high"),
+    "res_low_85": ("tt", 1.8, 85, "low", "low"),
+    "res_high_125": ("tt", 1.8, 125, "high", "high"),
+    "res_low_125": ("tt", 1.8, 125, "low", "low"),
 }
 
-BENCHES = ["bias_startup", "sense_vbe", "taps_dc", "comp_decide", "rearm_window", "schmitt_thresholds"]
+EDGES = ["tt", "ss_cold", "ff_hot", "ss_rc_low", "ff_rc_high"]
+
+# bench: the crossings it runs at
+BENCHES = {
+    "bias_startup": EDGES,
+    "sense_vbe": EDGES,
+    "taps_dc": EDGES + ["res_high_85", "res_low_85", "res_high_125", "res_low_125"],
+    "comp_decide": EDGES,
+    "comp_headroom": EDGES,
+    "rearm_window": EDGES,
+    "rearm_small": ["tt", "ss_cold", "ss_rc_low"],
+    "schmitt_thresholds": EDGES,
+}
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*(?:$|targ|at|from)", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I)
@@ -82,23 +98,23 @@ def figures(log, returncode):
 
 def table(bench, results):
     names = []
-    for crossing in CROSSINGS:
+    for crossing in results:
         names += [name for name in results[crossing][0] if name not in names]
     lines = [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - figure"] + [f"     - {crossing}" for crossing in CROSSINGS]
+             "   * - figure"] + [f"     - {crossing}" for crossing in results]
     for name in names:
         lines.append(f"   * - {name}")
-        for crossing in CROSSINGS:
+        for crossing in results:
             value = results[crossing][0].get(name)
             lines.append(f"     - {value:.4g}" if value is not None else "     - none")
-    failures = [f"{crossing}: {error}" for crossing in CROSSINGS for error in results[crossing][1]]
+    failures = [f"{crossing}: {error}" for crossing in results for error in results[crossing][1]]
     if failures:
         lines += ["", "Errors of these runs:", ""] + [f"- ``{failure[:160]}``" for failure in failures]
     return "\n".join(lines) + "\n"
 
 
 def main():
-    jobs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    jobs = [(bench, crossing) for bench, crossings in BENCHES.items() for crossing in crossings]
     with ThreadPoolExecutor(int(os.environ.get("CROSSING_JOBS", "4"))) as pool:
         done = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
     columns = "\n".join(f"   * - {name}\n     - {process}\n     - {vdd}\n     - {temp}\n     - {res}\n     - {cap}"
@@ -123,7 +139,7 @@ crossing. A value of none means that the run printed no such figure.
 
 """
     for bench in BENCHES:
-        text += "\n" + table(bench, {crossing: done[(bench, crossing)] for crossing in CROSSINGS})
+        text += "\n" + table(bench, {crossing: done[(bench, crossing)] for crossing in BENCHES[bench]})
     (ROOT / "doc" / "crossings.rst").write_text(text)
     failed = [job for job, (_, errors) in done.items() if errors]
     for bench, crossing in failed:

@@ -1,6 +1,7 @@
 hohta_schmitt alone: thresholds, RDY gating and static current
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_schmitt.spice
+.temp 27
 .param vdd=1.8
 
 vdd vdd 0 {vdd}

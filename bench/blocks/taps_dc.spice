@@ -1,6 +1,7 @@
 hohta_taps alone: tap voltages at the ends of the code range
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_taps.spice
+.temp 27
 .param vdd=1.8 vref=1.2
 
 vdd vdd 0 {vdd}
