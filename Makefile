@@ -8,12 +8,12 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists layout crossings test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
+.PHONY: all typical netlists layout layout-png crossings test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
 
 all: typical
 
 # whole circuit at typical: trip points, errors and hysteresis of both ranges
-typical: netlists
+typical: netlists layout
 	signoff sim $(CONFIG) func --corner tt --samples 0
 
 netlists: .spiceinit $(NETLISTS)
@@ -36,6 +36,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# pictures of the drawn cells for the documents
+layout-png: layout
+	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png -r layout/snapshot.py || exit 1; done
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
@@ -44,7 +48,7 @@ build/layout/%.gds: layout/%.tcl
 test: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 lock:
