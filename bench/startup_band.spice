@@ -1,4 +1,4 @@
-hohta startup in the band: power-up 2 C below this corner's own set point, both ranges, code 16
+hohta startup in the band: power-up 2 C (the parameter below) under this corner's own set point, both ranges, code 16
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_bias.spice
 .include build/netlist/hohta_sense.spice
@@ -8,7 +8,7 @@ hohta startup in the band: power-up 2 C below this corner's own set point, both 
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice
-.param vdd=1.8 vref=1.2 range=0 ramp=10u
+.param vdd=1.8 vref=1.2 range=0 ramp=10u below=2
 
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vref vref_src 0 dc {vref} pwl(0 0 {ramp} {vref})
@@ -19,11 +19,15 @@ vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
 
+* how far under the set point the die powers up, readable from the control block
+vbelow offset 0 {below}
+rbelow offset 0 1meg
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(vdd)
+save v(alarm) v(vdd) v(offset)
 
 foreach threshold 85 125
   if $threshold = 125
@@ -49,7 +53,7 @@ foreach threshold 85 125
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
   let setpoint = $fine_first + 0.1 * (vecmax((v(alarm) lt half) * index) + 1)
-  let die = setpoint - 2
+  let die = setpoint - v(offset)[0]
   let below = die - 30
   set die = "$&die"
   set below = "$&below"

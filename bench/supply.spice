@@ -58,8 +58,10 @@ foreach threshold 85 125
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
   let fine_first = $low + 2 * vecmax((v(alarm) lt half) * index) - 0.5
+  let fine_last = fine_first + 3
   set fine_first = "$&fine_first"
-  dc temp $fine_first $high 0.05
+  set fine_last = "$&fine_last"
+  dc temp $fine_first $fine_last 0.05
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
   let value = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 0.5)
@@ -70,8 +72,10 @@ foreach threshold 85 125
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
   let fine_first = $high - 2 * vecmax((v(alarm) gt half) * index) + 0.5
+  let fine_last = fine_first - 3
   set fine_first = "$&fine_first"
-  dc temp $fine_first $low -0.05
+  set fine_last = "$&fine_last"
+  dc temp $fine_first $fine_last -0.05
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
   let value = $fine_first - 0.05 * (vecmax((v(alarm) gt half) * index) + 0.5)
