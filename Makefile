@@ -8,7 +8,7 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists layout layout-png crossings test signoff review review-trim review-dip review-hotdip review-range blocks lock clean
+.PHONY: all typical netlists layout layout-png crossings test signoff review review-trim review-dip review-hotdip review-range review-band review-spread blocks lock clean
 
 all: typical
 
@@ -55,7 +55,7 @@ lock:
 	signoff lock
 
 # design-review runs, at tt except the hot dips
-review: review-trim review-dip review-range review-hotdip
+review: review-trim review-dip review-range review-hotdip review-band review-spread
 
 review-trim: netlists
 	signoff sim $(REVIEW) trim97 --corner tt --out build/signoff/review.trim97
@@ -67,6 +67,15 @@ review-dip: netlists
 # dips at the fast corner and 122 C; the one to 1.45 V is a recorded miss
 review-hotdip: netlists
 	signoff sim $(REVIEW) hotdip --corner fast_hot --out build/signoff/review.hotdip
+
+# a die inside the band through a deep dip, and a start-up 0.2 C under the trip at ss
+review-band: netlists layout
+	signoff sim $(REVIEW) dipband --corner tt --out build/signoff/review.dipband
+	signoff sim $(REVIEW) band --corner slow_cold --at below=0.2 --out build/signoff/review.band
+
+# untrimmed spread with mismatch in one block at a time, plain ngspice at tt
+review-spread: netlists
+	python3 bench/review/spread.py
 
 review-range: netlists
 	signoff sim $(REVIEW) range --corner tt --out build/signoff/review.range

@@ -53,7 +53,9 @@ foreach threshold 85 125
   echo "coarse: set below $past_set, clear above $past_clear"
 
   * 0.05 C sweeps over each bracket and 0.5 C beyond it, in the direction of
-  * the coarse sweep that found it
+  * the coarse sweep that found it; a coarse point inside the band can fall
+  * onto the other branch and end the bracket one step early, and then the
+  * fine sweep ends on its starting state and is run again 2.5 C longer
   let first = $past_set - 2.5
   let last = $past_set + 0.5
   set first = "$&first"
@@ -61,6 +63,12 @@ foreach threshold 85 125
   alterparam state=0
   reset
   dc temp $first $last 0.05
+  let final = v(alarm)[length(v(alarm)) - 1]
+  if final < v(vdd)[0] / 2
+    let last = $last + 2.5
+    set last = "$&last"
+    dc temp $first $last 0.05
+  end
   wrdata func_up_$threshold v(alarm)
   let first = $past_clear + 2.5
   let last = $past_clear - 0.5
@@ -69,6 +77,12 @@ foreach threshold 85 125
   alterparam state=1
   reset
   dc temp $first $last -0.05
+  let final = v(alarm)[length(v(alarm)) - 1]
+  if final > v(vdd)[0] / 2
+    let last = $last - 2.5
+    set last = "$&last"
+    dc temp $first $last -0.05
+  end
   wrdata func_down_$threshold v(alarm)
 end
 .endc

@@ -117,6 +117,12 @@ let fine_last = past_set + 0.5
 set fine_last = "$&fine_last"
 reset
 dc temp $fine_first $fine_last 0.05
+let final = v(alarm)[length(v(alarm)) - 1]
+if final < v(vdd)[0] / 2
+  let fine_last = $fine_last + 2.5
+  set fine_last = "$&fine_last"
+  dc temp $fine_first $fine_last 0.05
+end
 wrdata trimmed_{threshold} v(alarm)""")
     return f"""hohta trimmed trip points at code {code}, {vdd} V
 {includes(header, netlist)}

@@ -104,11 +104,19 @@ Benches
 -------
 
 Temperature sweeps slow under signoff
-   signoff starts ngspice in HSPICE compatibility (ngbehavior=hsa). A
-   temperature sweep of the whole circuit then takes about 0.2 s a point
-   instead of 10 ms. The func bench locates both edges with 1 C steps and
-   sweeps at 0.05 C only from 1 C below the clear point to 2 C above the set
-   point.
+   signoff starts ngspice in HSPICE compatibility (ngbehavior=hsa), where a
+   DC sweep runs a whole operating-point solution at every point from the
+   initial junction guesses instead of continuing from the last point. A
+   40-point sweep of the whole circuit at tt took 1428 iterations and 5.2 s
+   against 178 and 0.3 s in plain ngspice (plain ngspice on one deck, with
+   and without the setting). Nodesets on twenty more nodes cut the
+   iterations by 16% and raised the time to 7.6 s, so they were not kept.
+   The sweeps now bracket each edge with 2 C steps from outside the band
+   and step 0.05 C over 3 C around the bracket only. ``signoff sim`` of func
+   at tt took 67 s instead of 2.5 minutes, with the same trip points
+   (84.975, 78.575, 124.625 and 118.325 C). The trim bench's sweeps do the
+   same on the rising side alone, and the taps of every code are solved on
+   the taps block alone, which needs no bias loop.
 
 Temperature sweeps lost the hysteresis under signoff
    In that mode a point of a temperature sweep inside the band can land on
@@ -162,6 +170,20 @@ Tap lines cut by solver notes
    The span run printed each tap voltage to the log, and a gmin-stepping
    note landed inside one line at fast_hot. The taps are appended to a file
    of their own.
+
+Trim search one code early with a longer time step
+   With the search transient's largest step raised from 0.5 us to 2 us to
+   save time, the part at tt flipped at code 14 instead of 16 (``signoff
+   sim`` of trim at tt), a false alarm 1.8 C under the set point. The
+   search keeps 0.5 us.
+
+Chatter ripple short of 1 mV at the tap
+   The ripple on VREF was sized from the tap's DC ratio, and the string and
+   the tap capacitors attenuate it, so the tap saw 0.94 to 0.97 mV pp. The
+   bench now runs an AC analysis of the tap at 100 kHz in the released
+   state and sizes the source from it, and prints the ripple that the tap
+   shows before the ramp (0.99 mV pp at tt, ``signoff sim`` of chatter; the
+   0.5 us time step reads the peaks about 1% low).
 
 Trim search stopped at power-up
    At 85 C the part is in alarm with code 16 before the sequence starts, so
