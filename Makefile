@@ -69,7 +69,7 @@ review-hotdip: netlists
 	signoff sim $(REVIEW) hotdip --corner fast_hot --out build/signoff/review.hotdip
 
 # a die inside the band through a deep dip, and a start-up 0.2 C under the trip at ss
-review-band: netlists layout
+review-band: netlists
 	signoff sim $(REVIEW) dipband --corner tt --out build/signoff/review.dipband
 	signoff sim $(REVIEW) band --corner slow_cold --at below=0.2 --out build/signoff/review.band
 
