@@ -52,3 +52,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l29 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C2 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l30 lab=VBE}
 C {lab_pin.sym} 900 30 0 0 {name=l31 lab=VSS}
+T {3 pF holds VBP to VDD through a supply step, where the bias alone lets VSG kick by 25 mV and VBE by 4 mV} 960 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C3 W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l32 lab=VBP}
+C {lab_pin.sym} 1000 30 0 0 {name=l33 lab=VDD}

@@ -26,6 +26,17 @@ CODES = 32
 LEVELS = 6
 TAP_CAP_SIDE = 23
 
+# quiet rail VQ for the select inverters: VDD through a chain of long pfets onto
+# gate oxide, and a start-up pfet whose gate VK lags VDD through a second chain;
+# pfet_01v8 at L=20 fails the ss model's parameter check (Pclm), so chains of L=8 are used
+RAIL_SERIES = 9
+RAIL_CAPS = 2
+KICK_SERIES = 6
+KICK_LENGTH = 1
+CHAIN_LENGTH = 8
+MOS_CAP_SIDE = 20
+INVERTER_LENGTH = 1
+
 # select bits, least significant first: TRIM[0] .. TRIM[4], RANGE
 SELECT_INPUTS = ["TRIM[0]", "TRIM[1]", "TRIM[2]", "TRIM[3]", "TRIM[4]", "RANGE"]
 
@@ -83,6 +94,14 @@ def mos(kind, name, count, width, length):
             f"model={model} spiceprefix=X")
 
 
+def chain(end, prefix, count, sources=False):
+    """Nets of a series vector from VDD down to end, highest element first."""
+    links = [f"{prefix}[{index}]" for index in range(count - 1)]
+    lower = [end] + list(reversed(links))
+    upper = list(reversed(links)) + ["VDD"]
+    return bus(upper if sources else lower)
+
+
 def tree(sheet, prefix, output, taps, x0, y0):
     """One 64:1 tree of transmission gates, leaves first."""
     inputs = [f"T[{tap}]" for tap in taps]
@@ -101,7 +120,7 @@ def tree(sheet, prefix, output, taps, x0, y0):
         sheet.device("nfet_01v8", x, y0, mos("n", f"M{prefix}N{level}", count, 0.42, 0.15),
                      NMOS_PINS, {"D": bus(drains), "G": bus(gate_n), "S": bus(sources), "B": "VSS"})
         sheet.device("pfet_01v8", x, y0 + 200, mos("p", f"M{prefix}P{level}", count, 0.42, 0.15),
-                     PMOS_PINS, {"D": bus(drains), "G": bus(gate_p), "S": bus(sources), "B": "VDD"})
+                     PMOS_PINS, {"D": bus(drains), "G": bus(gate_p), "S": bus(sources), "B": "VREF"})
         inputs = outputs
 
 
@@ -127,22 +146,54 @@ def build():
     sheet.text(f"one unit is 1/{UNITS} of VREF, {1200 / UNITS:.2f} mV, "
                "0.85 to 0.95 C of diode voltage", -180, -40)
 
+    # quiet rail
+    sheet.device("pfet_01v8", -200, -300,
+                 mos("p", "MRAIL", RAIL_SERIES, 0.42, CHAIN_LENGTH), PMOS_PINS,
+                 {"D": chain("VQ", "RL", RAIL_SERIES), "G": "VSS",
+                  "S": chain("VQ", "RL", RAIL_SERIES, sources=True), "B": "VDD"})
+    sheet.text(f"{RAIL_SERIES} x L={CHAIN_LENGTH} in series, 1.6 to 3.8 MOhm over the corners:", -180, -400)
+    sheet.text("and 6.8 pF: a time constant of 11 to 26 us, so a supply step barely moves the tree gates", -180, -380)
+    side = MOS_CAP_SIDE
+    sheet.device("nfet_01v8", -200, -160,
+                 mos("n", "MQCAP", RAIL_CAPS, side, side), NMOS_PINS,
+                 {"D": "VSS", "G": "VQ", "S": "VSS", "B": "VSS"})
+    sheet.text(f"{RAIL_CAPS} x {side} x {side} um of gate oxide, 6.8 pF on VQ", -180, -120)
+
+    # start-up kick
+    sheet.device("pfet_01v8", -600, -300,
+                 f"name=MKICK W=0.42 L={KICK_LENGTH} nf=1 mult=1 model=pfet_01v8 spiceprefix=X",
+                 PMOS_PINS, {"D": "VQ", "G": "VK", "S": "VDD", "B": "VDD"})
+    sheet.text(f"L={KICK_LENGTH}: charges VQ with the supply ramp while VK lags,", -580, -400)
+    sheet.text("then sits at zero gate drive; L=4 is too weak at ss, -40 C", -580, -380)
+    sheet.device("pfet_01v8", -800, -300,
+                 mos("p", "MKD", KICK_SERIES, 0.42, CHAIN_LENGTH), PMOS_PINS,
+                 {"D": chain("VK", "KL", KICK_SERIES), "G": "VSS",
+                  "S": chain("VK", "KL", KICK_SERIES, sources=True), "B": "VDD"})
+    sheet.device("nfet_01v8", -800, -160,
+                 mos("n", "MKC", 1, side, side), NMOS_PINS,
+                 {"D": "VSS", "G": "VK", "S": "VSS", "B": "VSS"})
+    sheet.text(f"{KICK_SERIES} x L={CHAIN_LENGTH} onto 3.4 pF: VK trails VDD with 4 to 9 us,", -780, -120)
+    sheet.text("long enough to hold MKICK on through a 10 us ramp", -780, -100)
+
     # select drives
     selects = list(reversed(SELECT_INPUTS))
-    sheet.device("nfet_01v8", 0, -300, mos("n", "MIN", LEVELS, 0.42, 0.15), NMOS_PINS,
+    length = INVERTER_LENGTH
+    sheet.device("nfet_01v8", 0, -300, mos("n", "MIN", LEVELS, 0.42, length), NMOS_PINS,
                  {"D": f"SELB[{LEVELS - 1}:0]", "G": bus(selects), "S": "VSS", "B": "VSS"})
-    sheet.device("pfet_01v8", 0, -200, mos("p", "MIP", LEVELS, 0.84, 0.15), PMOS_PINS,
-                 {"D": f"SELB[{LEVELS - 1}:0]", "G": bus(selects), "S": "VDD", "B": "VDD"})
-    sheet.device("nfet_01v8", 200, -300, mos("n", "MBN", LEVELS, 0.42, 0.15), NMOS_PINS,
+    sheet.device("pfet_01v8", 0, -200, mos("p", "MIP", LEVELS, 0.84, length), PMOS_PINS,
+                 {"D": f"SELB[{LEVELS - 1}:0]", "G": bus(selects), "S": "VQ", "B": "VQ"})
+    sheet.device("nfet_01v8", 200, -300, mos("n", "MBN", LEVELS, 0.42, length), NMOS_PINS,
                  {"D": f"SEL[{LEVELS - 1}:0]", "G": f"SELB[{LEVELS - 1}:0]", "S": "VSS", "B": "VSS"})
-    sheet.device("pfet_01v8", 200, -200, mos("p", "MBP", LEVELS, 0.84, 0.15), PMOS_PINS,
-                 {"D": f"SEL[{LEVELS - 1}:0]", "G": f"SELB[{LEVELS - 1}:0]", "S": "VDD", "B": "VDD"})
-    sheet.text("two minimum inverters a bit make both gate drives", 20, -340)
+    sheet.device("pfet_01v8", 200, -200, mos("p", "MBP", LEVELS, 0.84, length), PMOS_PINS,
+                 {"D": f"SEL[{LEVELS - 1}:0]", "G": f"SELB[{LEVELS - 1}:0]", "S": "VQ", "B": "VQ"})
+    sheet.text("two inverters a bit make both gate drives, powered from VQ", 20, -360)
+    sheet.text(f"L={length} keeps their leakage at 140 C to a few nA, about 1 mV of drop on VQ", 20, -340)
 
     # trees
     tree(sheet, "S", "VSET", leaf_taps(0), 400, 0)
     tree(sheet, "C", "VCLR", leaf_taps(HYSTERESIS_UNITS), 400, 600)
     sheet.text("minimum gates: no dc current flows, so on-resistance moves no tap", 420, -60)
+    sheet.text("pfet wells on VREF, which is quiet and above every tap", 420, 160)
 
     # tap capacitors
     side = TAP_CAP_SIDE
