@@ -41,6 +41,8 @@ BENCHES = {
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*(?:$|targ|at|from)", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I)
+# a measure that finds no event is how some decks say that an edge is absent
+FAILED_MEASURE = re.compile(r"^\s*error: measure\b", re.I)
 
 
 def models(process, res, cap):
@@ -81,13 +83,14 @@ def run(bench, crossing):
 
 
 def figures(log, returncode):
-    """(figures in print order, errors) of one run; a figure printed twice keeps its last value."""
+    """(figures in print order, errors) of one run; a figure printed twice keeps its first value,
+    which is the nominal case of a deck that loops over a parameter."""
     found, errors = {}, []
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match[1].lower()] = float(match[2])
-        elif ERROR.search(line):
+            found.setdefault(match[1].lower(), float(match[2]))
+        elif ERROR.search(line) and not FAILED_MEASURE.match(line):
             errors.append(line.strip())
     if returncode != 0:
         errors.append(f"ngspice exit code {returncode}")
@@ -124,7 +127,9 @@ def main():
 
 Written by ``bench/crossings.py`` (``make crossings``) from plain ngspice runs of
 the block benches in ``bench/blocks``, schematic netlists, one run a bench and
-crossing. A value of none means that the run printed no such figure.
+crossing. A deck that loops over a parameter (the re-arm window over three
+bias currents) is shown with its first, nominal case. A value of none means
+that the run printed no such figure.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import crossings  # noqa: E402
 
 
-def test_figures_keep_the_last_value_and_flag_errors():
+def test_figures_keep_the_first_value_and_flag_errors():
     log = "\n".join([
         "vset_range0_code0 = 5.000e-01",
         "t_trip              =  9.2e-07 targ=  4.09e-05 trig=  4.0e-05",
@@ -15,8 +15,13 @@ def test_figures_keep_the_last_value_and_flag_errors():
         "Error: no such vector v(vset)",
     ])
     found, errors = crossings.figures(log, 0)
-    assert found == {"vset_range0_code0": pytest.approx(0.51), "t_trip": pytest.approx(9.2e-7)}
+    assert found == {"vset_range0_code0": pytest.approx(0.5), "t_trip": pytest.approx(9.2e-7)}
     assert errors == ["Error: no such vector v(vset)"]
+
+
+def test_a_measure_with_no_event_is_no_error():
+    found, errors = crossings.figures("Error: measure  t_rdy2  when(WHEN) : out of interval\nx = 2\n", 0)
+    assert found == {"x": 2.0} and errors == []
 
 
 def test_a_silent_or_failed_run_is_an_error():
