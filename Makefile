@@ -70,7 +70,7 @@ review-hotdip: netlists
 
 # a die inside the band through a deep dip, and a start-up 0.2 C under the trip at ss
 review-band: netlists
-	signoff sim $(REVIEW) dipband --corner tt --out build/signoff/review.dipband
+	signoff sim $(REVIEW) dipband --corner tt --at temp=82 --out build/signoff/review.dipband
 	signoff sim $(REVIEW) band --corner slow_cold --at below=0.2 --out build/signoff/review.band
 
 # untrimmed spread with mismatch in one block at a time, plain ngspice at tt

@@ -1,4 +1,4 @@
-hohta band dip: ALARM high on a die inside the 85 C band, then a 2 us supply dip to 0.6 V
+hohta band dip: ALARM high on a die inside the 85 C band (run at 82 C), then a 2 us supply dip to 0.6 V
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_bias.spice
 .include build/netlist/hohta_sense.spice
@@ -24,14 +24,13 @@ vtrim0 trim0_src 0 0
 .control
 set num_threads=1
 save v(alarm) v(vdd) v(xdut.vbe) v(xdut.vset)
-option temp=82
 tran 20n 300u 0 0.2u uic
 meas tran alarm_in_band find v(alarm) at=140u
 meas tran alarm_low_dip min v(alarm) from=150u to=160u
 meas tran alarm_end find v(alarm) at=300u
-meas tran vbe_margin_mv find v(xdut.vbe) at=140u
+meas tran vbe_at find v(xdut.vbe) at=140u
 meas tran vset_at find v(xdut.vset) at=140u
-let margin = (vbe_margin_mv - vset_at) / 1m
+let margin = (vbe_at - vset_at) / 1m
 echo "vbe_over_vset_mv = $&margin"
 .endc
 .end
