@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause
-and the fix that is now in the design or the benches, or the fix still to be
-made. Every figure is from the schematic (no layout is drawn yet); each entry
-names the run that gave it.
+Each entry is a failure met while the circuit was built, drawn and checked,
+with its cause and the fix that is now in the design or the benches, or the
+fix still to be made. Each entry names the run that gave its figures and
+says where the comparator and the Schmitt buffer were extracted from their
+layouts; every other figure is from the schematic.
 
 Circuit
 -------
@@ -100,6 +101,43 @@ Re-arm window of 6.7 us
    A four-unit current stack into 0.55 pF was too short against the 6 us
    minimum. Six units in series into a 17 um MIM give 11.4 us at typical.
 
+ALARM latched by a supply step inside the supply range
+   At the fast corner a 1.98 to 1.62 to 1.98 V step with 1 us edges latched
+   ALARM 0.9 C under the 125 C set point, and a dip to 1.45 V did so 2.9 C
+   under it. The taps block alone, with VDD stepped by 100 ns edges at ff
+   and 110 C, moved VSET by 18 mV (7.6 mV with 1 us edges), which then
+   recovered with a time constant of 0.35 us (plain ngspice on copies of
+   the taps netlist). About half came through the tree PMOS n-wells at VDD
+   and the rest through the select drives, which swing to VDD on the tree
+   gates. Capacitors on the string near the taps helped only partly,
+   because much of the charge lands on the selected path itself. The tree
+   wells now sit on VREF, and the select inverters run from a quiet rail VQ
+   that VDD reaches through nine pfet_01v8 of L = 8 um in series onto 6.8 pF
+   of gate oxide, a time constant of 11 to 26 us. VSET now moves -0.33 and
+   +0.15 mV at ff and 140 C (bench/blocks/taps_supply.spice, plain
+   ngspice). VBE itself kicked by 4 mV, because the bias's VBP lags VDD
+   through a step, so the sense block holds VBP to VDD with 3 pF of MIM. The
+   supply-step rows are met at all three corners with the core extracted
+   (``signoff sim`` of supply at each corner). What is left is mostly the
+   diode's own supply shift of 1.41 to 1.53 mV (0.73 to 0.78 C) between
+   1.62 and 1.98 V (sense_vbe at the crossings), which leaves 0.14 mV of
+   margin in the tightest case (ss, die 1 C over the 125 C clear point,
+   bench/blocks/supply_step.spice, plain ngspice).
+
+Quiet rail late at start-up
+   With the resistor chain and the capacitor alone, VQ reached 99% of VDD
+   only 55 us after a 10 us ramp at ss and -40 C. A pfet_01v8 of L = 1 um
+   from VDD to VQ, whose gate lags VDD through six L = 8 um devices onto
+   3.4 pF, charges VQ during the ramp and then sits at zero gate drive. VQ
+   now reaches 99% at 10.4 to 12.8 us, and the taps settle within 2.3 us of
+   a code change from code 0 to 31 (bench/blocks/taps_settle.spice, ss and
+   ff, plain ngspice). An L = 4 um kick device was too weak at ss and -40 C.
+
+pfet_01v8 of L = 20 um stops the slow model
+   The ss corner's parameter check (Pclm) fails for the long resistor
+   device and ends the run, so the rail and kick resistors are chains of
+   L = 8 um devices.
+
 Benches
 -------
 
@@ -134,17 +172,9 @@ Fine sweep ended inside the band at one mismatch sample
    In a 30-sample func run at tt, sample 28's falling sweep ended high at
    79.05 C, so no clear point was found. A coarse point at 80 C had landed
    on the low branch although the die was still inside the band, which put
-   the clear bracket 1 C too high. The fine window is now widened evenly to
-   span at least 10 C, more than the widest band the limits allow.
-
-ALARM latched by a fast supply edge (not fixed)
-   At the fast corner and 122 C, a 20 us dip from 1.98 V to 1.45 V with 1 us
-   edges left ALARM high on a die 2.9 C under the 125 C set point
-   (hot_dip review row at 1.45 V). The rising edge lifts VSET by 11 mV
-   through the gate and well capacitance of the tap trees, the comparator
-   takes it as an alarm and selects the clear tap. With 10 us edges the
-   same dip passes. The fix, more capacitance on VSET and VCLR or drives
-   whose charge cancels, is still to be made (R32).
+   the clear bracket 1 C too high. The fine window was then widened to span
+   at least 10 C. With the cheaper sweeps, a fine sweep that ends on its
+   starting state is run again 2.5 C longer instead (func and trim decks).
 
 False re-arm windows
    Trapezoidal integration rang on the re-arm timer node after a window
@@ -176,6 +206,17 @@ Trim search one code early with a longer time step
    save time, the part at tt flipped at code 14 instead of 16 (``signoff
    sim`` of trim at tt), a false alarm 1.8 C under the set point. The
    search keeps 0.5 us.
+
+Fine sweeps that start inside the band
+   The cheaper sweeps step 0.05 C over 3 C around each bracket, so they
+   start inside the band. Under signoff every point is solved afresh with
+   the nodeset of the sweep's direction, which holds the starting branch
+   wherever it exists, and the set and clear points came out as before. In
+   plain ngspice the sweep continues from its first point, and a falling
+   sweep that started inside the band dropped to the low branch at once
+   (79.475 C against 78.575 C, func at tt on a copy with plain ngspice).
+   Benches run in plain ngspice (the crossing and spread runs) sweep from
+   outside the band.
 
 Chatter ripple short of 1 mV at the tap
    The ripple on VREF was sized from the tap's DC ratio, and the string and
