@@ -10,11 +10,19 @@ and the changed plan, who found R14 to R23. R24 was found in a run. The
 supply check that fixes it was reviewed the same way, on the plan as
 changed for it, and that review found R25 to R31. R32 came from the R25
 runs. The check as built was reviewed once more by a reviewer new to it,
-who found R33 to R37. Each entry names the test
-or run that covers it, and says plainly what is not run yet. Figures are from the
-schematic (no layout exists yet) and name the run that made them: a row of
-``signoff/hohta.toml`` run with ``signoff sim`` at the corner given, or a make
-target of the review runs in ``bench/review/review.toml``.
+who found R33 to R37. The plan was then brought up to the first circuit
+and changed (the re-arm timer in a leaf of its own, a supply-step
+requirement, mismatch at every corner), and a reviewer given only the
+specification and the changed plan found R38 to R40. R41 and R42 came from
+the runs that closed R40. The fix of R40 stays inside hohta_taps and
+hohta_sense and changes no block, port or budget of the plan, and it was not
+reviewed by a separate reviewer. Each entry names the test or run that
+covers it, and says plainly what is not run yet. Figures name the run that
+made them: a row of ``signoff/hohta.toml`` run with ``signoff sim`` at the
+corner given, where hohta_comp and hohta_schmitt are extracted from their
+layouts; a make target of the review runs in ``bench/review/review.toml``,
+which are schematic; or a block bench run by ``make crossings``
+(``doc/crossings.rst``), plain ngspice on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +67,11 @@ target of the review runs in ``bench/review/review.toml``.
        segments do not track the fine units.
      - Every segment is one identical unit (w 1.41 um, l 2.2 um), 680 in
        all. Taps are placed from the whole circuit's simulated VBE.
-     - trim rows at slow_cold (res high) and fast_hot (res low); the
-       crossing of passives against transistors is not run yet
+     - trim rows at slow_cold (res high) and fast_hot (res low);
+       ``make crossings``: the string alone (taps_dc) at high and low
+       resistors, 85 C and 125 C, puts the code-16 set taps of both ranges
+       within 0.3 mV of each other, which is VREF's 1 kOhm source carrying
+       1.9 to 2.6 uA
    * - R5
      - high
      - A pfet_01v8 pair has no tail headroom at ss, -40 C and 1.62 V.
@@ -69,7 +80,10 @@ target of the review runs in ``bench/review/review.toml``.
        tail devices copy the bias unit; with the taps at 0.6 V or less the
        tail keeps 0.24 V, and the comparator block's decision takes 0.80 us
        there.
-     - response and startup rows at slow_cold
+     - response and startup rows at slow_cold; ``make crossings`` at ff,
+       1.62 V and 140 C: the pair keeps 0.165 V of saturation margin at a
+       0.45 V input and decides in 0.96 us (trip) and 0.70 us (release) at
+       2 mV of overdrive (comp_headroom, comp_decide)
    * - R6
      - medium
      - A dip 1.8 V to 1.1 V for 2 us stops the bias while RDY stays high,
@@ -177,10 +191,10 @@ target of the review runs in ``bench/review/review.toml``.
      - A supply dip that stops the bias releases an alarm for a die inside
        the band, and it does not return until the die passes the set point.
      - Accepted and to be stated in the datasheet: the part is in brown-out
-       reset during such a dip. The deep dip rows start with ALARM low at
-       70 C and 80 C and high at 100 C, so a die in the band with ALARM
-       already high is not run yet.
-     - deep_dip rows (R24) for the dip itself; the release not run yet
+       reset during such a dip. Run at tt and 82 C (``make review-band``):
+       ALARM was high with VBE 5.9 mV over VSET, a 2 us dip to 0.6 V
+       released it, and it stayed low to the end of the run, 150 us later.
+     - deep_dip rows (R24) for the dip itself; dipband review run
    * - R20
      - low
      - The bias current rises with temperature, so the range spacing is
@@ -197,8 +211,14 @@ target of the review runs in ``bench/review/review.toml``.
        2.1 C, from -4.6 to +5.7 C. The revision before the supply check
        drew other samples, which gave -1.5 to +2.4 C over ten. The spread
        is inside the ±8 C stretch row but above the 1.3 C the pair was
-       sized for; where the rest comes from is not looked into yet.
-     - spread rows (stretch), 10 samples at tt
+       sized for. Mismatch in one block at a time, 10 seeds each, plain
+       ngspice at tt (``make review-spread``): comparator 1.36 C, bias
+       0.79 C, sense 0.25 C, taps 0.17 C standard deviation, and 1.49 C
+       with every block. The comparator's offset (about 2.7 mV rms in the
+       whole circuit) and the bias current, which the sense mirror copies,
+       make up the spread; a larger pair and a larger bias unit would shrink
+       it, and the trim removes both at 85 C.
+     - spread rows (stretch), 10 samples at tt; review-spread
    * - R22
      - low
      - The plan's slope (1.7 to 2.0 mV/C), 85 C tap (0.64 V), tail headroom
@@ -211,8 +231,10 @@ target of the review runs in ``bench/review/review.toml``.
      - No run crosses the resistor corners with the MOS corners, which moves
        the diode's saturation current and the bias resistor.
      - The locked corners pair ss with high resistors and ff with low ones.
-       The crossings (ss with low, ff with high) are not run yet.
-     - not covered yet
+       The block benches also run at ss with low resistors and capacitors
+       and at ff with high ones, both at 1.62 V, and every block works
+       there (``doc/crossings.rst``).
+     - ``make crossings``
    * - R24
      - high
      - Found while the first circuit was run: a 2 us dip to 0.6 V at 80 C
@@ -273,14 +295,19 @@ target of the review runs in ``bench/review/review.toml``.
      - Supply-check review: a TRIM edge that leaves 0.6 mV of
        overdrive at ss and 1.62 V may decide after the 6 us window, so the
        clear tap returns and a stale alarm holds down to the clear point.
-     - Not run. The rearm rows use 1 C (about 2 mV) of overdrive.
-     - not covered yet
+     - Run on the comparator and re-arm blocks with VBE 0.6 mV over the new
+       set tap (bench/blocks/rearm_small.spice, ``make crossings``): OUT
+       falls 1.72 us after the edge at ss, 1.62 V and -40 C, and 1.68 us
+       with low resistors, well inside the window of 7 to 9 us, and stays
+       low.
+     - ``make crossings`` (rearm_small)
    * - R31
      - low, open
      - Supply-check review: a start-up 0.2 C below the trip at ss
        approaches from the alarm side and may pulse if the release is slow.
-     - Not run. The startup_in_band rows start 2 C below the set point.
-     - not covered yet
+     - Run at slow_cold with the die 0.2 C under that corner's own set point
+       (``make review-band``): no pulse in either range.
+     - band review run at below = 0.2
    * - R32
      - medium, open
      - Found in the R25 runs: at the fast corner and 122 C, a dip from
@@ -293,8 +320,7 @@ target of the review runs in ``bench/review/review.toml``.
        range the kick still acts: a 1.98 to 1.62 to 1.98 V dip with 1 us
        edges latches ALARM at 124 C, 0.9 C under the set point (7.5 mV on
        VSET, plain ngspice on a copy of the deck).
-     - Not fixed. VSET and VCLR need more capacitance or gate drives whose
-       charge cancels on a supply step, or a re-arm on fast supply edges.
+     - Fixed with R40.
      - hot_dip row at 1.45 V, a recorded miss listed in signoff/pending;
        1.4, 1.5 and 1.55 V were run with ``signoff sim --at``, and the
        10 us edges with plain ngspice on a copy of the deck
@@ -349,6 +375,55 @@ target of the review runs in ``bench/review/review.toml``.
        the re-arm on TRIM edges and for ALARM held low while the supply is
        below the check.
      - not covered yet
+   * - R38
+     - reported, not a fault
+     - Changed-plan review: the response bench was read as stepping VBE
+       with the die at the corner's temperature, where the diode carries
+       almost no current.
+     - The trip, function, chatter and response benches set the die to the
+       threshold and take only process, supply and passives from the
+       corner.
+     - response and chatter benches
+   * - R39
+     - reported, not a fault
+     - Changed-plan review: the chatter bench was read as reaching the trip
+       at -40 C by raising VREF far enough to starve the tail.
+     - As R38: VREF moves by about 20 mV around 1.2 V.
+     - chatter bench
+   * - R40
+     - medium
+     - Changed-plan review, from the measured R32: a supply step inside the
+       supply range moves VSET through the trees' VDD-referenced junctions
+       and gates. Measured on the taps alone at ff and 110 C: 18 mV with
+       100 ns edges, 7.6 mV with 1 us edges.
+     - The tree wells sit on VREF, the select inverters run from a quiet
+       rail that follows VDD with a time constant of 11 to 26 us, and the
+       sense block holds VBP to VDD with 3 pF (design notes). VSET now moves
+       0.33 mV at most at ff and 140 C with 100 ns edges.
+     - supply_step rows at every corner, both ranges, 100 ns and 1 us edges,
+       die 1 C under the set point and 1 C over the clear point: 0 edges at
+       tt, slow_cold and fast_hot (``signoff sim`` of supply, core
+       extracted); bench/blocks/taps_supply.spice
+   * - R41
+     - medium, open
+     - Found in the R40 runs: VBE shifts by 1.41 to 1.53 mV (0.73 to 0.78 C)
+       between 1.62 and 1.98 V at every crossing, because VDD - VBP moves by
+       5.5 mV across the range in the bias block. With the die 1 C inside a
+       trip point, that leaves 0.14 mV of margin against a supply step at
+       ss with the die over the 125 C clear point (plain ngspice, whole
+       circuit).
+     - Not fixed. Cascodes in the bias loop, or a supply-independent VBP,
+       would remove most of it. The supply-step rows are met at every
+       corner without mismatch.
+     - supply_step rows; sense_vbe in ``make crossings``
+   * - R42
+     - low, open
+     - Found in the R40 runs: the comparator's hysteresis switches, with
+       their PMOS wells at VDD and their drives clr and clrb, add 0.3 to
+       0.4 mV on ref through a 100 ns supply step, on top of what VSET
+       shows.
+     - Not fixed. Wells on a quiet node, as in the trees, would remove it.
+     - supply_step rows
 
 Review runs
 -----------
