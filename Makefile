@@ -64,7 +64,7 @@ review-trim: netlists
 review-dip: netlists
 	signoff sim $(REVIEW) dip --corner tt --out build/signoff/review.dip
 
-# dips at the fast corner and 122 C; the one to 1.45 V is a recorded miss
+# dips at the fast corner and 122 C
 review-hotdip: netlists
 	signoff sim $(REVIEW) hotdip --corner fast_hot --out build/signoff/review.hotdip
 

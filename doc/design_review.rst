@@ -431,8 +431,9 @@ Review runs
 These runs are make targets (``make review``) on the whole circuit at tt,
 1.8 V, from the rows of ``bench/review/review.toml``, except the hot dip
 rows, which run at the fast corner (ff, 1.98 V, low resistors and
-capacitors) and 122 C. The figures below are
-from the schematic, run with ``signoff sim`` on this revision.
+capacitors) and 122 C, and the band start-up, which runs at slow_cold. The
+figures below are from the schematic of every block, run with ``signoff
+sim`` on the revision that added the quiet tap rail.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +451,7 @@ from the schematic, run with ``signoff sim`` on this revision.
    * - R2
      - the same with the die at 73 C (a part 12 C hot)
      - trim73.code
-     - code 29, met (26 to 31)
+     - code 30, met (26 to 31)
    * - R6
      - supply 1.8 V to 1.1 V (1 us edges, 2 us at 1.1 V) at 70 C
      - dip.pulses70
@@ -462,7 +463,7 @@ from the schematic, run with ``signoff sim`` on this revision.
    * - R6
      - the same at 100 C, in alarm
      - dip.back100_us
-     - 21.7 us: RDY fell in the dip and ALARM came back 21.7 us after
+     - 21.9 us: RDY fell in the dip and ALARM came back 21.9 us after
        it, met (at most 50 us)
    * - R24
      - supply 1.8 V to 0.6 V (1 us edges, 2 us at 0.6 V) at 70 C
@@ -475,25 +476,36 @@ from the schematic, run with ``signoff sim`` on this revision.
    * - R24
      - the same at 100 C, in alarm
      - dip.back100_us at dip = 0.6
-     - 21.8 us, met (at most 50 us)
+     - 22.3 us, met (at most 50 us)
+   * - R19
+     - RANGE 0, die at 82 C inside the band, ALARM high from outside the
+       band, supply 1.8 V to 0.6 V for 2 us
+     - dipband.alarm_in_band and alarm_end
+     - 1.8 V before the dip and 9 uV at the end: the dip releases the
+       alarm, as accepted
    * - R25
      - RANGE 1, die at 122 C inside the band, supply 1.98 V to 0.72,
        0.85, 0.95 or 1.2 V for 20 us (1 us edges), fast corner
      - hotdip.alarm_before, alarm_peak and alarm_end
-     - at most 0.5 mV in all four, met
+     - at most 0.41 mV in all four, met
    * - R32
      - the same to 1.45 V, above the supply check
      - the same at dip = 1.45
-     - alarm_peak and alarm_end 1.98 V: ALARM rose at the end of the dip
-       and stayed high, missed
+     - at most 0.35 mV, met (ALARM rose and stayed high before the quiet
+       tap rail)
    * - R9
      - RANGE 0 to 1 at 121 C
      - range.release121_us
-     - ALARM fell after 1.36 us and stayed low, met
+     - ALARM fell after 1.35 us and stayed low, met
    * - R9
      - RANGE 1 to 0 at 100 C
      - range.assert100_us
-     - ALARM rose after 0.76 us, met
+     - ALARM rose after 0.71 us, met
+   * - R31
+     - power-up at slow_cold with the die 0.2 C under that corner's own set
+       point, both ranges
+     - band.pulses85 and pulses125 at below = 0.2
+     - 0 and 0, met
 
 RDY now falls in every dip below the supply check, so ALARM is held low
 through it and the comparator decides against the set tap until RDY
