@@ -233,7 +233,10 @@ which are schematic; or a block bench run by ``make crossings``
      - The locked corners pair ss with high resistors and ff with low ones.
        The block benches also run at ss with low resistors and capacitors
        and at ff with high ones, both at 1.62 V, and every block works
-       there (``doc/crossings.rst``).
+       there (``doc/crossings.rst``). The shortest re-arm window is 9.2 us
+       (ss, low resistors), the Schmitt buffer draws 0.46 uA of leakage at
+       ff and 140 C, and the bias starts and raises RDY 15 to 24 us after
+       the ramp.
      - ``make crossings``
    * - R24
      - high
@@ -298,8 +301,8 @@ which are schematic; or a block bench run by ``make crossings``
      - Run on the comparator and re-arm blocks with VBE 0.6 mV over the new
        set tap (bench/blocks/rearm_small.spice, ``make crossings``): OUT
        falls 1.72 us after the edge at ss, 1.62 V and -40 C, and 1.68 us
-       with low resistors, well inside the window of 7 to 9 us, and stays
-       low.
+       with low resistors, well inside the window of 9.2 to 11.9 us that the
+       crossings give, and stays low.
      - ``make crossings`` (rearm_small)
    * - R31
      - low, open
@@ -309,7 +312,7 @@ which are schematic; or a block bench run by ``make crossings``
        (``make review-band``): no pulse in either range.
      - band review run at below = 0.2
    * - R32
-     - medium, open
+     - medium
      - Found in the R25 runs: at the fast corner and 122 C, a dip from
        1.98 V to 1.4 to 1.5 V, above the supply check, with 1 us edges
        leaves ALARM high on a die 2.9 C below the 125 C set point. The
@@ -321,8 +324,8 @@ which are schematic; or a block bench run by ``make crossings``
        edges latches ALARM at 124 C, 0.9 C under the set point (7.5 mV on
        VSET, plain ngspice on a copy of the deck).
      - Fixed with R40.
-     - hot_dip row at 1.45 V, a recorded miss listed in signoff/pending;
-       1.4, 1.5 and 1.55 V were run with ``signoff sim --at``, and the
+     - hot_dip rows at 0.72 to 1.45 V, met since R40 was fixed; before
+       that, 1.4, 1.5 and 1.55 V were run with ``signoff sim --at``, and the
        10 us edges with plain ngspice on a copy of the deck
    * - R33
      - high (reported), met
