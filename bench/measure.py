@@ -227,23 +227,32 @@ def dip_recovery(t, alarm, supply, vdd):
 def windows(t, arm, inputs, vdd):
     """Length of the re-arm window that each input edge opens.
 
-    Every edge of every input must pull the arm signal low within 1 us, and
-    the window lasts until arm is high again. An edge that opens no window,
-    or a window with no edge before it, is a failure.
+    The window of an edge runs from the edge until arm is high again. Arm
+    must be low within 1 us of the edge; an edge after which it stays high
+    has a window of zero, so a dead detector shows as a short window, not as
+    a missing figure. A window that no edge opened is a failure.
     """
     edges = sorted(where for signal in inputs for where, _ in logic_edges(t, signal, vdd))
+    if not edges:
+        raise MeasureError("no input edge")
     if state_at(t, arm, vdd, t[0]) != "high":
         raise MeasureError("the window is open before the first edge")
     arm_edges = logic_edges(t, arm, vdd)
     opens = [where for where, direction in arm_edges if direction < 0]
     closes = [where for where, direction in arm_edges if direction > 0]
-    if len(opens) != len(edges) or len(closes) != len(edges):
-        raise MeasureError(f"{len(edges)} input edges opened {len(opens)} windows")
+    for opened in opens:
+        if not any(edge <= opened <= edge + 1e-6 for edge in edges):
+            raise MeasureError(f"the window at {opened:g} follows no input edge")
     lengths = []
-    for edge, opened, closed in zip(edges, opens, closes):
-        if not edge <= opened <= edge + 1e-6 or closed <= opened:
-            raise MeasureError(f"the window at {opened:g} does not follow the edge at {edge:g}")
-        lengths.append(closed - edge)
+    for edge in edges:
+        if state_at(t, arm, vdd, min(edge + 1e-6, t[-1])) == "high" and \
+                not any(edge <= opened <= edge + 1e-6 for opened in opens):
+            lengths.append(0.0)
+            continue
+        later = [closed for closed in closes if closed > edge]
+        if not later:
+            raise MeasureError(f"the window after the edge at {edge:g} never closes")
+        lengths.append(later[0] - edge)
     return lengths
 
 

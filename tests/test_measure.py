@@ -457,10 +457,31 @@ def test_windows_known_lengths():
     assert lengths == pytest.approx([9e-6, 12e-6, 7e-6, 10e-6], abs=0.05e-6)
 
 
-def test_an_edge_without_a_window_fails():
+def test_an_edge_without_a_window_has_a_zero_window():
     t, arm, inputs = window_case([9e-6, 12e-6, 7e-6, 10e-6], skip=2)
-    with pytest.raises(MeasureError, match="4 input edges opened 3 windows"):
+    lengths = measure.windows(t, arm, inputs, VDD)
+    assert lengths == pytest.approx([9e-6, 12e-6, 0.0, 10e-6], abs=0.05e-6)
+
+
+def test_an_edge_inside_an_open_window_runs_to_its_close():
+    t, arm, inputs = window_case([9e-6, 12e-6, 7e-6, 10e-6])
+    stuck = (t > 70.2e-6) & (t < 130e-6)
+    arm = np.where(stuck, 0.0, arm)
+    lengths = measure.windows(t, arm, inputs, VDD)
+    assert lengths == pytest.approx([9e-6, 60e-6, 10e-6, 10e-6], abs=0.05e-6)
+
+
+def test_a_window_without_an_edge_fails():
+    t, arm, inputs = window_case([9e-6, 12e-6, 7e-6, 10e-6])
+    arm = np.where((t > 150e-6) & (t < 155e-6), 0.0, arm)
+    with pytest.raises(MeasureError, match="follows no input edge"):
         measure.windows(t, arm, inputs, VDD)
+
+
+def test_no_input_edge_fails():
+    t, arm, inputs = window_case([9e-6])
+    with pytest.raises(MeasureError, match="no input edge"):
+        measure.windows(t, arm, [0 * t, 0 * t], VDD)
 
 
 def test_window_figures_pick_shortest_and_longest_in_either_order(tmp_path):
