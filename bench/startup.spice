@@ -26,23 +26,26 @@ set wr_vecnames
 set wr_singlescale
 save v(alarm) v(vdd)
 
-* the state that die temperature and range set: a 1 C rising sweep from below the band
+* the state that die temperature and range set: a 2 C rising sweep from below the band
 * (or from above the set point) that ends on the die temperature
 let first = $temp - 40
+let step = 2
 if first lt -41
   let first = $temp - 1
+  let step = 1
 end
 set first = "$&first"
+set step = "$&step"
 
 foreach threshold 85 125
   if $threshold = 125
     alterparam range=1
   end
   reset
-  dc temp $first $temp 1
+  dc temp $first $temp $step
   wrdata startup_dc_$threshold v(alarm)
   option temp=$temp
-  tran 20n 110u uic
+  tran 20n 110u 0 0.1u uic
   wrdata startup_$threshold v(alarm) v(vdd)
 end
 .endc

@@ -39,13 +39,13 @@ foreach threshold 85 125
   set first = "$&first"
   set last = "$&last"
 
-  * this corner's set point: a 1 C rising sweep from below the band brackets it, a
+  * this corner's set point: a 2 C rising sweep from below the band brackets it, a
   * 0.1 C one over the last 2 C finds it; the last low point counts, because signoff's
   * ngspice can drop single points inside the band onto the other branch
-  dc temp $first $last 1
+  dc temp $first $last 2
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
-  let past_set = $first + vecmax((v(alarm) lt half) * index) + 1
+  let past_set = $first + 2 * vecmax((v(alarm) lt half) * index) + 2
   let fine_first = past_set - 2
   set past_set = "$&past_set"
   set fine_first = "$&fine_first"
@@ -59,10 +59,10 @@ foreach threshold 85 125
   set below = "$&below"
   echo "band $threshold: set point $&setpoint C, power-up at $die C"
 
-  dc temp $below $die 1
+  dc temp $below $die 2
   wrdata band_dc_$threshold v(alarm)
   option temp=$die
-  tran 20n 110u uic
+  tran 20n 110u 0 0.1u uic
   wrdata band_$threshold v(alarm) v(vdd)
 end
 .endc

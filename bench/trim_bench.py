@@ -27,7 +27,7 @@ SETTLE = 100e-6
 DWELL = 45e-6
 START_CODE = 16
 THRESHOLDS = (85, 125)
-SWEEPS = {85: (55, 111), 125: (95, 151)}
+SWEEPS = {85: (69, 97), 125: (109, 137)}
 SPAN_SWEEP = (60, 150)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,9 +111,9 @@ dc temp {first} {last} 2
 let half = v(vdd)[0] / 2
 let index = vector(length(v(alarm)))
 let past_set = {first} + 2 * vecmax((v(alarm) lt half) * index) + 2
-let fine_first = past_set - 2.5
+let fine_first = past_set - 2.1
 set fine_first = "$&fine_first"
-let fine_last = past_set + 0.5
+let fine_last = past_set + 0.1
 set fine_last = "$&fine_last"
 reset
 dc temp $fine_first $fine_last 0.05

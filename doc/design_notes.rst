@@ -207,6 +207,17 @@ Trim search one code early with a longer time step
    sim`` of trim at tt), a false alarm 1.8 C under the set point. The
    search keeps 0.5 us.
 
+CI near 34 minutes with 30 trim runs
+   The first whole run with mismatch at every corner took 33.5 minutes on 8
+   cores (``.ci/run`` on a clean clone of commit ceb129a), of which the 33
+   trim runs took 7,535 CPU-seconds and the 18 start-up runs 2,176. The
+   start-up transients ran with ngspice's default largest step, which is
+   the 20 ns print step, so 110 us took 5,500 points; they now allow 0.1 us
+   (settling at tt and 100 C moves from 21.8 us to 22.4 us, ``signoff sim``
+   of startup). The trim bench's coarse sweeps start 16 C under each
+   threshold instead of 30 C, and its fine sweeps span 2.2 C instead of
+   3 C, with the same figures at tt (``signoff sim`` of trim).
+
 Fine sweeps that start inside the band
    The cheaper sweeps step 0.05 C over 3 C around each bracket, so they
    start inside the band. Under signoff every point is solved afresh with

@@ -62,7 +62,7 @@ def test_sweep_deck_sets_the_code_bits():
     lines = sources(deck)
     levels = [float(lines[f"vtrim{bit}"].split()[-1]) for bit in range(4, -1, -1)]
     assert levels == [1.62, 0, 1.62, 0, 1.62]
-    assert "dc temp 55 111 2" in deck and "dc temp 95 151 2" in deck
+    assert "dc temp 69 97 2" in deck and "dc temp 109 137 2" in deck
     assert deck.count("\ndc temp $fine_first $fine_last 0.05") == 2
     assert deck.count("\n  dc temp $fine_first $fine_last 0.05") == 2
     assert deck.count("let fine_last = $fine_last + 2.5") == 2
