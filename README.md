@@ -8,7 +8,9 @@ reference. A two-stage comparator decides continuously, and its own output
 moves its reference input from the set tap to a clear tap 7 units higher
 through transmission gates, which gives about 6 C of hysteresis without
 loading the diode. A 5-bit trim moves both taps by one unit (about 0.9 C) a
-code, and a Schmitt buffer drives ALARM.
+code, and a Schmitt buffer drives ALARM. The comparator and the Schmitt
+buffer are drawn in Magic, and every bench simulates them as extracted from
+their layouts.
 
 ```
             VDD
@@ -17,60 +19,78 @@ code, and a Schmitt buffer drives ALARM.
       | hohta_bias  |------->| hohta_sense |-------------+
       | beta mult.  |        | pnp_05v5    |             |
       | start-up    |---+    +-------------+        +----v-------+
-      | RDY timer   |   | VBP                       | hohta_comp |
-      +-------------+   +-------------------------->| 2 stages   | OUT  +---------------+
-         | RDY                                      | lvt PMOS   |----->| hohta_schmitt |--> ALARM
-         +----------------------------------------->| set/clear  |      | Schmitt, held |
-VREF --+--------------+  VSET                       | gates,     |      | low by RDY    |
- 1.2 V | hohta_taps   |---------------------------->| re-arm on  |      +---------------+
-       | 680 units    |  VCLR                       | RANGE/TRIM |              ^
-TRIM --| 64:1 trees   |---------------------------->| edges      |              | RDY
-RANGE -+--------------+          TRIM, RANGE ------>+------------+              |
+      | RDY: current|   | VBP                       | hohta_comp |
+      | and supply  |   +-------------------------->| 2 stages   | OUT  +---------------+
+      +-------------+                               | lvt PMOS   |----->| hohta_schmitt |--> ALARM
+         | RDY                                      | set/clear  |      | Schmitt, held |
+         +----------------------------------------->| gates      |      | low by RDY    |
+VREF --+--------------+  VSET                       |  (drawn)   |      |   (drawn)     |
+ 1.2 V | hohta_taps   |---------------------------->|            |      +---------------+
+       | 680 units    |  VCLR                       |            |<--+          ^
+TRIM --| 64:1 trees   |---------------------------->+------------+   | ARM      | RDY
+RANGE -+--------------+      +--------------+                        |
+TRIM, RANGE ---------------->| hohta_rearm  |------------------------+
+                             | edge detect, |
+                             | ~10 us timer |
+                             +--------------+
 ```
 
 ## Results
 
-Whole circuit, schematic with estimated wire loads (no layout is drawn yet).
-Each figure comes from the named bench of `signoff/hohta.toml` at the named
-corner, in the `signoff run` of `.ci/run` on a clean clone (iq, startup and
-bias were also run alone with `signoff sim`, with the same figures); slow_cold is ss, 1.62 V, high
-resistors and capacitors, and fast_hot is ff, 1.98 V, low ones. Trip, chatter
-and response benches set the die temperature themselves.
+Whole circuit, with hohta_comp and hohta_schmitt extracted from their
+layouts (capacitance only) and the other four blocks as schematics with the
+estimated wire loads of netlist/hohta.spice. Each figure comes from the
+named bench of `signoff/hohta.toml` at the named corner, in the `signoff
+run` of `.ci/run` on a clean clone of commit ceb129a; slow_cold is ss,
+1.62 V, high resistors and capacitors, and fast_hot is ff, 1.98 V, low
+ones. Trip, chatter, response and supply benches set the die temperature
+themselves. The trip error rows have 10 fixed-seed mismatch samples at each
+corner.
 
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function_tt, function (untrimmed, code 16) | func.err85_c / err125_c | ±2 C at tt, ±12 C | -0.03 / -0.38 C | -0.23 / -0.58 C | +0.28 / -0.08 C |
-| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.25 C | 6.40 / 6.30 C |
-| trip error after trim (no mismatch) | trim.err85_c / err125_c | ±4 C | -0.03 / -0.38 C | -0.23 / -0.58 C | +0.28 / -0.08 C |
-| trim code found at 85 C, 1.8 V | trim.code | | 16 | 16 | 16 |
+| trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -0.58 to +0.63 / -0.83 to +0.37 C | -1.23 to -0.38 / -1.53 to -0.58 C | -0.23 to +0.42 / -0.53 to +0.32 C |
+| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.30 C | 6.45 / 6.35 C |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| response, slowest of four | response.*_us | at most 5 us | 0.95 us | 1.09 us | 0.79 us |
-| start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 20.2 / 19.4 us | 23.4 / 22.8 us | 21.5 / 15.5 us |
+| response, slowest of four | response.*_us | at most 5 us | 1.25 us | 1.45 us | 1.06 us |
+| start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 21.8 / 20.9 us | 24.5 / 24.4 us | 19.9 / 17.3 us |
 | start-up pulses | startup.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | supply current, VDD and VREF | iq.total_ua | at most 12 uA, tt | 5.29 uA | | |
+| function_tt, function (untrimmed, code 16) | func.err85_c / err125_c | ±2 C at tt, ±12 C | +0.08 / -0.28 C | -0.13 / -0.48 C | +0.37 / +0.07 C |
 | bias start-up | bias.start_us | at most 20 us | 0 us | 0 us | 0 us |
 | bias loop, peak return ratio | bias.loop_peak | at most 0.8 | 0.40 | 0.42 | 0.39 |
-| power-up 2 C below the set point (own row) | startup_band.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| release after a RANGE or TRIM write (own rows) | rearm.range_release_us / trim_release_us | at most 10 us | 2.02 / 1.43 us | 2.61 / 1.77 us | 1.53 / 1.09 us |
-| re-arm window, every select input and edge (own rows) | window.shortest_us / longest_us | 6 to 25 us | 11.4 / 11.6 us | 16.9 / 17.1 us | 7.5 / 7.7 us |
-| trim reach, smaller of both ranges (own rows) | trim.reach*_cool_c / reach*_hot_c | at least 12 C | 13.4 / 14.2 C | 13.4 / 14.3 C | 13.4 / 14.3 C |
+| untrimmed spread, 10 samples (stretch) | func.err85_c / err125_c | ±8 C | -3.68 to +2.63 / -3.98 to +2.23 C | | |
+| supply steps 1.62 to 1.98 V, 100 ns and 1 us edges (own rows) | supply.*_edges | 0 | 0 | 0 | 0 |
+| chatter ripple on the active tap (own rows) | chatter.ripple85_mv / ripple125_mv | 0.95 to 1.05 mV | 0.99 / 0.99 mV | 0.98 / 0.98 mV | 1.00 / 1.00 mV |
+| power-up 2 C below the set point (own rows) | startup_band.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| release after a RANGE or TRIM write (own rows) | rearm.range_release_us / trim_release_us | at most 10 us | 2.38 / 1.87 us | 3.05 / 2.32 us | 1.87 / 1.43 us |
+| re-arm window, every select input and edge (own rows) | window.shortest_us / longest_us | 6 to 25 us | 11.4 / 11.7 us | 16.9 / 17.1 us | 7.5 / 7.6 us |
+| trim reach, smaller of both ranges (own rows) | trim.reach*_cool_c / reach*_hot_c | at least 12 C | 13.4 / 14.2 C | 13.4 / 14.2 C | 13.4 / 14.3 C |
 | trim step, largest and smallest (own rows) | trim.step_max_c / step_min_c | 0.5 to 1 C | 0.92 / 0.89 C | 0.92 / 0.89 C | 0.92 / 0.89 C |
 | clear offset (own rows) | trim.clear_units_min / max | 6.9 to 7.1 units | 7.00 / 7.00 | 7.00 / 7.00 | 7.00 / 7.00 |
 
-With mismatch (10 fixed-seed samples at tt, func and trim in `signoff run`),
-the untrimmed trip at code 16 lies between -3.9 and +3.0 C of 85 C and
-between -4.0 and +2.8 C of 125 C (2.0 C rms), against the ±8 C stretch row.
-After the trim the error is -0.63 to +0.13 C at 85 C and -0.83 to -0.33 C at
-125 C, against ±4 C, with codes 12 to 20. A 30-sample func run at tt
-(`signoff sim`, same seeds first) gives a standard deviation of 2.1 C at
-85 C and 2.0 C at 125 C, from -4.6 to +5.7 C, above the 1.3 C that the
-input pair was sized for.
-
-The model, the controller, its flow and the layout are not built yet, so
-their rows have no figures.
-
+The trim search found codes 12 to 20 over the 30 samples. The model, the
+controller and its flow are not built yet, so their rows have no figures.
 Rows that miss, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
+
+The drawn core is checked on its own by `signoff/hohta_core.toml` (kind
+analog): zero DRC errors in the kit's KLayout deck and Magic's full rules,
+an LVS match for both cells, and one bench on each cell alone with its real
+source impedances and its next stage as load. In the same run of `.ci/run`
+the comparator decided in 1.06 to 1.30 us (trip) and 0.74 to 0.90 us
+(release) at 2 mV of overdrive, and the buffer's hysteresis was 0.36 to
+0.47 V over the three corners.
+
+| cell | size | area | picture |
+|---|---|---|---|
+| hohta_comp | 77.6 x 22.0 um | 1707 um2 | [doc/plots/hohta_comp.png](doc/plots/hohta_comp.png) |
+| hohta_schmitt | 9.4 x 5.8 um | 54.5 um2 | [doc/plots/hohta_schmitt.png](doc/plots/hohta_schmitt.png) |
+
+The input pair is ten fingers in one row, D A B B A A B B A D, in its own
+n-well tied to the common source and inside a substrate ring; the mirror is
+D A B B A D below it; the set and clear gates are mirror images about the
+reference input, and their drives run away from VBE.
 
 ## Use
 
@@ -84,7 +104,8 @@ Rows that miss, and parts not built yet, are listed with their reasons in
 | ALARM | output | high while the die is over the selected threshold |
 
 An edge on RANGE or on any TRIM bit forces the comparator onto the set tap
-for about 11 us, so the decision is made again against the new set point.
+for about 11 us (7.5 to 17 us over the corners), so the decision is made
+again against the new set point.
 ALARM is held low until RDY, about 20 us after the bias current is
 established and the supply has cleared a supply check (1.31 to 1.48 V at tt,
 ss and ff from -40 to 140 C; bench/blocks/bias_supply.spice, schematic). RDY
@@ -95,25 +116,32 @@ first decision is made against the set tap with VBE settled.
 
 ## Commands
 
-The tools come with the machine: xschem, ngspice, and `signoff`, the
-project's sign-off command. Python packages are in `requirements.txt`.
+The tools come with the machine: xschem, ngspice, Magic, and `signoff`, the
+project's sign-off command; KLayout is used only for the layout pictures.
+Python packages are in `requirements.txt`.
 
     make          # the whole circuit at typical: trip points, errors and hysteresis of both ranges
-    make test     # the tests that CI runs (pytest on the measurement code and the generators)
+    make test     # the tests that CI runs (pytest on the measurement code, the tap generator and the crossing runner)
 
-`make signoff` runs `signoff run signoff/hohta.toml`, which CI runs whole.
-Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is on the pending list. `make review` runs the design
-review's runs at typical (`doc/design_review.rst`). `make blocks` runs the
-block benches of `bench/blocks` at tt, with a log each in `build/blocks`.
+`make signoff` runs `signoff run signoff/hohta.toml`, which CI runs whole
+together with `signoff/hohta_core.toml`. Only a last line of `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list. `make layout` writes the GDS of the drawn cells under
+build/layout, and `make layout-png` redraws their pictures. Runs too long
+for CI are make targets whose results are recorded in the documents:
+`make review` runs the design review's cases (`doc/design_review.rst`),
+`make crossings` runs the block benches at the crossings of the ranges
+(`doc/crossings.rst`), and `make blocks` runs the block benches of
+`bench/blocks` at tt, with a log each in `build/blocks`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics; hohta_taps, hohta_bias and hohta_comp are typed out by the scripts beside them, hohta_sense and hohta_schmitt are drawn by hand |
-| netlist/ | hohta.spice, the top that joins the leaves with estimated wire loads |
-| bench/ | ngspice decks, the trim and bias command benches, measure.py, and the review runs |
-| tests/ | pytest for the measurement code and the generators |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
-| doc/ | design review and design notes |
+| xschem/ | leaf schematics; hohta_taps is typed out by the script beside it, the others are edited as schematics |
+| netlist/ | hohta.spice, the top that joins the six leaves with estimated wire loads |
+| layout/ | one Magic Tcl script for each drawn cell, and the script that draws their pictures |
+| bench/ | ngspice decks of the whole circuit, the trim and bias command benches, measure.py; block benches in blocks/, the drawn cells' benches in core/, the review runs in review/ |
+| tests/ | pytest for the measurement code, the generator and the crossing runner; planted faults in faults/ |
+| signoff/ | the two configurations, the copy of the locked limits, and pending |
+| doc/ | design review, design notes, crossing runs, layout pictures |
