@@ -52,11 +52,13 @@ foreach threshold 85 125
   set past_clear = "$&past_clear"
   echo "coarse: set below $past_set, clear above $past_clear"
 
-  * 0.05 C sweeps over each bracket and 0.1 C beyond it, in the direction of
-  * the coarse sweep that found it; a coarse point inside the band can fall
-  * onto the other branch and end the bracket one step early, and then the
-  * fine sweep ends on its starting state and is run again 2.5 C longer
-  let first = $past_set - 2.1
+  * 0.05 C sweeps over each bracket, in the direction of the coarse sweep that
+  * found it, from the coarse point that held the starting state: a point
+  * inside the band can fall onto either branch, and the same point solves
+  * the same way again. A coarse point on the other branch can also end the
+  * bracket one step early; the fine sweep then ends on its starting state
+  * and is run again 2.5 C longer
+  let first = $past_set - 2
   let last = $past_set + 0.1
   set first = "$&first"
   set last = "$&last"
@@ -70,7 +72,7 @@ foreach threshold 85 125
     dc temp $first $last 0.05
   end
   wrdata func_up_$threshold v(alarm)
-  let first = $past_clear + 2.1
+  let first = $past_clear + 2
   let last = $past_clear - 0.1
   set first = "$&first"
   set last = "$&last"

@@ -57,7 +57,7 @@ foreach threshold 85 125
   dc temp $low $high 2
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
-  let fine_first = $low + 2 * vecmax((v(alarm) lt half) * index) - 0.5
+  let fine_first = $low + 2 * vecmax((v(alarm) lt half) * index)
   let fine_last = fine_first + 3
   set fine_first = "$&fine_first"
   set fine_last = "$&fine_last"
@@ -71,7 +71,7 @@ foreach threshold 85 125
   dc temp $high $low -2
   let half = v(vdd)[0] / 2
   let index = vector(length(v(alarm)))
-  let fine_first = $high - 2 * vecmax((v(alarm) gt half) * index) + 0.5
+  let fine_first = $high - 2 * vecmax((v(alarm) gt half) * index)
   let fine_last = fine_first - 3
   set fine_first = "$&fine_first"
   set fine_last = "$&fine_last"

@@ -111,7 +111,7 @@ dc temp {first} {last} 2
 let half = v(vdd)[0] / 2
 let index = vector(length(v(alarm)))
 let past_set = {first} + 2 * vecmax((v(alarm) lt half) * index) + 2
-let fine_first = past_set - 2.1
+let fine_first = past_set - 2
 set fine_first = "$&fine_first"
 let fine_last = past_set + 0.1
 set fine_last = "$&fine_last"

@@ -228,6 +228,13 @@ Fine sweeps that start inside the band
    (79.475 C against 78.575 C, func at tt on a copy with plain ngspice).
    Benches run in plain ngspice (the crossing and spread runs) sweep from
    outside the band.
+   Single points inside the band can still fall onto the other branch: in
+   the CI run of commit 699865c the falling fine sweep of func at fast_hot
+   began 0.1 C above the last high coarse point, at 79.1 C, and that point
+   came out low, so the sweep started on the wrong state and the figure was
+   left out. Each fine sweep now begins on the coarse point that held its
+   starting state, which solves the same way again (func at fast_hot,
+   ``signoff sim``: 85.375 and 78.925 C, as in the run before).
 
 Chatter ripple short of 1 mV at the tap
    The ripple on VREF was sized from the tap's DC ratio, and the string and
