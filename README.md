@@ -41,7 +41,7 @@ Whole circuit, with hohta_comp and hohta_schmitt extracted from their
 layouts (capacitance only) and the other four blocks as schematics with the
 estimated wire loads of netlist/hohta.spice. Each figure comes from the
 named bench of `signoff/hohta.toml` at the named corner, in the `signoff
-run` of `.ci/run` on a clean clone of commit ceb129a; slow_cold is ss,
+run` of `.ci/run` on a clean clone of commit df80c5c; slow_cold is ss,
 1.62 V, high resistors and capacitors, and fast_hot is ff, 1.98 V, low
 ones. Trip, chatter, response and supply benches set the die temperature
 themselves. The trip error rows have 10 fixed-seed mismatch samples at each
@@ -53,7 +53,7 @@ corner.
 | hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.30 C | 6.45 / 6.35 C |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | response, slowest of four | response.*_us | at most 5 us | 1.25 us | 1.45 us | 1.06 us |
-| start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 21.8 / 20.9 us | 24.5 / 24.4 us | 19.9 / 17.3 us |
+| start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 22.4 / 21.3 us | 24.7 / 24.2 us | 20.4 / 17.4 us |
 | start-up pulses | startup.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | supply current, VDD and VREF | iq.total_ua | at most 12 uA, tt | 5.29 uA | | |
 | function_tt, function (untrimmed, code 16) | func.err85_c / err125_c | ±2 C at tt, ±12 C | +0.08 / -0.28 C | -0.13 / -0.48 C | +0.37 / +0.07 C |
