@@ -244,6 +244,22 @@ Chatter ripple short of 1 mV at the tap
    shows before the ramp (0.99 mV pp at tt, ``signoff sim`` of chatter; the
    0.5 us time step reads the peaks about 1% low).
 
+A planted fault that removed a figure was not caught
+   The first planted circuit fault (a copied gate label in hohta_rearm) made
+   the window bench stop with "12 input edges opened 10 windows", so the row
+   had no value at all, and signoff counts a run that gives no value as an
+   error, not as a catch (CI run of commit ceb129a). An edge that opens no
+   window now has a window of zero, and the window lasts from the edge until
+   ARM is high again, so the same fault reads shortest_us = 0 and longest_us
+   = 61.6 at tt (``signoff sim`` of window on a patched copy) and fails both
+   window rows.
+
+Review deck refused for its own temperature
+   The band dip deck set 82 C with ``option temp``, and ``signoff sim``
+   stops a run whose deck moves away from the corner's temperature. The
+   deck leaves the temperature to the run, and ``make review-band`` passes
+   ``--at temp=82``.
+
 Trim search stopped at power-up
    At 85 C the part is in alarm with code 16 before the sequence starts, so
    the stop on ALARM high ended the run at once. The stop condition also

@@ -22,7 +22,7 @@ made them: a row of ``signoff/hohta.toml`` run with ``signoff sim`` at the
 corner given, where hohta_comp and hohta_schmitt are extracted from their
 layouts; a make target of the review runs in ``bench/review/review.toml``,
 which are schematic; or a block bench run by ``make crossings``
-(``doc/crossings.rst``), plain ngspice on the schematic.
+(``doc/crossings.rst``), plain ngspice on the schematic of commit 4718f98.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ which are schematic; or a block bench run by ``make crossings``
        drew other samples, which gave -1.5 to +2.4 C over ten. The spread
        is inside the ±8 C stretch row but above the 1.3 C the pair was
        sized for. Mismatch in one block at a time, 10 seeds each, plain
-       ngspice at tt (``make review-spread``): comparator 1.36 C, bias
+       ngspice at tt on the schematic of commit 4718f98 (``make review-spread``): comparator 1.36 C, bias
        0.79 C, sense 0.25 C, taps 0.17 C standard deviation, and 1.49 C
        with every block. The comparator's offset (about 2.7 mV rms in the
        whole circuit) and the bias current, which the sense mirror copies,
@@ -405,8 +405,9 @@ which are schematic; or a block bench run by ``make crossings``
        0.33 mV at most at ff and 140 C with 100 ns edges.
      - supply_step rows at every corner, both ranges, 100 ns and 1 us edges,
        die 1 C under the set point and 1 C over the clear point: 0 edges at
-       tt, slow_cold and fast_hot (``signoff sim`` of supply, core
-       extracted); bench/blocks/taps_supply.spice
+       tt, slow_cold and fast_hot (``signoff sim`` of supply on commit 4718f98,
+       core extracted, and the CI run of commit df80c5c);
+       bench/blocks/taps_supply.spice
    * - R41
      - medium, open
      - Found in the R40 runs: VBE shifts by 1.41 to 1.53 mV (0.73 to 0.78 C)
@@ -436,7 +437,7 @@ These runs are make targets (``make review``) on the whole circuit at tt,
 rows, which run at the fast corner (ff, 1.98 V, low resistors and
 capacitors) and 122 C, and the band start-up, which runs at slow_cold. The
 figures below are from the schematic of every block, run with ``signoff
-sim`` on the revision that added the quiet tap rail.
+sim`` on commit 4718f98, the revision that added the quiet tap rail.
 
 .. list-table::
    :header-rows: 1
