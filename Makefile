@@ -8,7 +8,7 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists layout layout-png crossings test signoff review review-trim review-dip review-hotdip review-range review-band review-spread blocks lock clean
+.PHONY: all typical netlists layout layout-png plots model-record crossings test signoff review review-trim review-dip review-hotdip review-range review-band review-spread blocks lock clean
 
 all: typical
 
@@ -39,6 +39,17 @@ layout: $(DRAWN:%=build/layout/%.gds)
 # pictures of the drawn cells for the documents
 layout-png: layout
 	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png -r layout/snapshot.py || exit 1; done
+
+# datasheet plots: func and response at tt, the model at every corner
+plots: netlists layout
+	signoff sim $(CONFIG) func response --corner tt --samples 0 --out build/plots/tt
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 --out build/plots/model
+	python3 doc/plots.py build/plots
+
+# model fit at every corner, then every code's trip point and the trimmed spread of 1,000 model samples
+model-record: netlists layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/signoff/model
+	python3 -m model.record build/signoff/model
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -8,6 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 CELL = 'hohta_bias'
 LOOP_CELL = 'hohta_bias_loop'
 BREAK_DEVICE = 'XMLOOP'
@@ -176,6 +179,9 @@ def run_ngspice(deck, run_dir):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f'ngspice failed on {deck.name} with code {result.returncode}, see {log}')
+    failure = measure.ngspice_failure(result.stdout + result.stderr)
+    if failure:
+        raise BenchError(f'ngspice failed on {deck.name}: {failure}')
     return result.stdout
 
 

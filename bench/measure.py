@@ -10,6 +10,7 @@ injected current, the supply), so no time is copied from the deck.
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +22,20 @@ LOW = 0.3
 
 class MeasureError(Exception):
     """A waveform is missing, garbled, or does not show what the case needs."""
+
+
+NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small", re.I | re.M)
+
+
+def ngspice_failure(log):
+    """First line of an ngspice log that reports a failure, or None.
+
+    ngspice exits 0 after a failed control line, so the exit code alone
+    does not show it."""
+    found = NGSPICE_FAILURE.search(log)
+    if not found:
+        return None
+    return log[found.start():].splitlines()[0].strip()
 
 
 def read_table(path, names):

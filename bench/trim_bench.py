@@ -268,6 +268,9 @@ def run_ngspice(folder, name, text):
                                 stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {deck.name}, see {log.name}")
+    failure = measure.ngspice_failure(log.read_text(errors="replace"))
+    if failure:
+        raise measure.MeasureError(f"ngspice failed on {deck.name}: {failure}")
 
 
 def environment():

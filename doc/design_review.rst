@@ -51,7 +51,9 @@ which are schematic; or a block bench run by ``make crossings``
        steps up with 45 us dwells. A RANGE or TRIM edge also re-arms the
        comparator (R10, R11).
      - trim bench (the search from power-up at code 16, every corner);
-       ``make review-trim`` at die 97 C and 73 C, tt
+       ``make review-trim`` at die 97 C and 73 C, tt; logic bench
+       (hohta_ctrl's search on parts that trip 10, 13 and 14 C cool and
+       start latched at code 16)
    * - R3
      - high
      - The chatter and response benches started inside the band, where
@@ -106,8 +108,9 @@ which are schematic; or a block bench run by ``make crossings``
      - The trim table read as if code 0 tripped coolest, and the kit's slope
        shrinks the cool-side reach.
      - Code 0 trips hottest. The step is chosen from the simulated slope.
-     - trim reach and step rows; the model and controller benches are not
-       built yet
+     - trim reach and step rows; tests/test_model.py (code 0 trips
+       hottest, ALARM low at 85 C with code 0); logic bench (searches on
+       hohta_ctrl around verilog/hohta.v)
    * - R9
      - high
      - At 121 C on the 85 C range, RANGE to 1 leaves the comparator on the
@@ -269,10 +272,11 @@ which are schematic; or a block bench run by ``make crossings``
      - Supply-check review: a controller reset returns TRIM to 16,
        and the re-arm on that edge drops a valid alarm on a part whose
        stored code is above 16 until firmware writes TRIM again.
-     - The controller is not built. Its description in signoff/pending
-       now asks that TRIM and RANGE keep their values through every reset
-       but power-on.
-     - not covered yet
+     - hohta_ctrl resets TRIM and CTRL.RANGE on power-on reset only, and
+       the datasheet tells firmware to restore TRIM first after any reset.
+     - logic bench: a system reset at code 9 with ALARM high leaves TRIM,
+       RANGE and ALARM unchanged, a second one leaves RANGE at 1, and a
+       power-on reset returns TRIM and RANGE to 16 and 0
    * - R27
      - medium (reported)
      - Supply-check review: at a slope of 1.7 mV/C a 1.765 mV unit

@@ -495,3 +495,13 @@ def test_window_figures_pick_shortest_and_longest_in_either_order(tmp_path):
         figures, _ = measure.figures_window(tmp_path, VDD)
         assert figures["shortest_us"] == pytest.approx(7.0, abs=0.05)
         assert figures["longest_us"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_ngspice_failure_finds_a_failed_control_line():
+    log = "Circuit: deck\nWarning: something benign\nError: no such vector v(nothere)\nmore\n"
+    assert measure.ngspice_failure(log) == "Error: no such vector v(nothere)"
+    assert measure.ngspice_failure("Circuit: deck\ndoAnalyses: TRAN:  Timestep too small\n") is not None
+
+
+def test_ngspice_failure_passes_a_clean_log():
+    assert measure.ngspice_failure("Circuit: deck\nWarning: vector reset\nno errors here\n") is None

@@ -1,0 +1,399 @@
+HOHTA over-temperature trip
+===========================
+
+HOHTA raises ALARM while the die is hotter than 85 C or 125 C, selected by
+RANGE. It needs no clock, so it keeps watch while every clock of the
+microcontroller is stopped, and ALARM can go straight to the power manager
+as an asynchronous wake-up. It is built on SKY130 from six blocks: a
+beta-multiplier bias, a pnp_05v5 sense diode, a res_high_po tap string
+with a 5-bit trim and a range bit, a two-stage comparator whose own output
+switches its reference between a set tap and a clear tap, a re-arm timer
+and a Schmitt output buffer. A small controller, hohta_ctrl, holds the
+trim code and range for software and runs the production trim search.
+
+::
+
+               VDD
+                |
+         +-------------+  VBP   +-------------+  VBE
+         | hohta_bias  |------->| hohta_sense |-------------+
+         | beta mult.  |        | pnp_05v5    |             |
+         | start-up    |---+    +-------------+        +----v-------+
+         | RDY         |   | VBP                       | hohta_comp |  OUT  +---------------+
+         +-------------+   +-------------------------->| set/clear  |------>| hohta_schmitt |--> ALARM
+            | RDY                                      | gates      |       +---------------+
+            +----------------------------------------->|            |               ^ RDY
+   VREF --+--------------+  VSET, VCLR                 |            |<--+
+          | hohta_taps   |---------------------------->+------------+   | ARM
+   TRIM --| 680 units    |                                              |
+   RANGE -+--------------+     TRIM, RANGE --> hohta_rearm -------------+
+
+The diode voltage VBE falls by about 1.95 mV/C. The comparator asserts OUT
+when VBE drops below the set tap VSET, and its output then connects the
+clear tap VCLR, 7 string units (12.4 mV) higher, in place of VSET. ALARM
+therefore rises at the set point and falls only when the die has cooled by
+the hysteresis, about 6.4 C. Both taps are fractions of VREF, so the
+supply does not enter the threshold.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - VREF
+     - input
+     - 1.2 V reference, loaded by 2.2 uA
+   * - TRIM[4:0]
+     - input
+     - trim code, VDD logic levels; code 16 is mid code and code 0 trips hottest
+   * - RANGE
+     - input
+     - 0 selects 85 C, 1 selects 125 C
+   * - ALARM
+     - output
+     - push-pull, high while the die is over the selected threshold
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply VDD
+     - 1.62 to 1.98 V
+   * - reference VREF
+     - 1.2 V, source impedance up to 1 kOhm
+   * - die temperature
+     - -40 to 140 C
+   * - TRIM and RANGE drive
+     - VDD logic levels, through up to 1 kOhm
+   * - ALARM load
+     - one sky130 inv_1 input and 20 fF of wire
+
+Electrical characteristics
+--------------------------
+
+Every row below is a row of the specification's locked limits or of the
+project's own, with its figure at each corner of ``signoff/hohta.toml``:
+tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and
+capacitors) and fast_hot (ff, 1.98 V, 140 C, low resistors and
+capacitors). The trip, function, chatter, response and supply benches set
+the die temperature themselves and take process, supply and passives from
+the corner. Rows with samples are fixed-seed mismatch runs, and a range
+gives the smallest and largest figure at that corner. In every whole-circuit
+bench the comparator and the Schmitt buffer are simulated from their
+extracted layouts (capacitance only) and the other four blocks from their
+schematics with the estimated wire loads of ``netlist/hohta.spice``;
+signoff's status reads "on the schematic" for all of them because the top
+level is not drawn. The model rows come from the Python model fitted to
+block simulations at the same corner. The status column is signoff's own.
+
+.. include:: datasheet_table.rst
+
+Trip points and trim
+--------------------
+
+The set point at code c and range r is
+
+.. math::
+
+   T_{set}(c, r) = T_r - (c - 16)\,\frac{s}{|dV_{BE}/dT|}
+
+with T_0 = 85 C, T_1 = 125 C and s = 1.765 mV, one unit of the string.
+One code moves the trip by 0.89 to 0.92 C, and the trim reaches at least
+13.4 C cool and 14.2 C hot of code 16 in both ranges at every corner (trim
+bench). The clear point lies 7 units above the set tap at every code.
+
+.. figure:: plots/trip_codes.png
+
+   Set point against trim code, both ranges, at every corner, from the
+   model fitted to block simulations (``make plots``).
+
+.. figure:: plots/hysteresis.png
+
+   ALARM against die temperature at code 16, rising and falling sweeps
+   around each edge (func bench, tt, extracted core, ``make plots``).
+
+.. figure:: plots/response.png
+
+   ALARM after a 2 C step of the sense voltage across the 85 C set point
+   and back across the clear point (response bench, tt, extracted core,
+   ``make plots``).
+
+Trim procedure
+--------------
+
+The part is trimmed once, at 85 C and 1.8 V, and both ranges keep the
+code. The search starts from the powered state with code 16:
+
+1. RANGE = 1 and code 0 for one dwell. The 125 C clear point is far above
+   85 C, so any alarm is released.
+2. RANGE = 0 at code 0 for one dwell. ALARM must be low, or the part is
+   out of range on the hot side.
+3. The code steps up by one each dwell. The trim code is the first code
+   at the end of whose dwell ALARM is high. Code 31 without a flip means
+   the part is out of range on the cool side.
+
+A dwell must be at least 40 us, so that a flip with less than one step of
+overdrive is still seen at its own code. hohta_ctrl runs this sequence in
+hardware (below). After trim the error is within the limits of the
+trip_error rows at every corner, because the supply, the 125 C range and
+the comparator's drift are all inside the error budget.
+
+Register map
+------------
+
+hohta_ctrl (``rtl/hohta_ctrl.sv``) runs from the 50 MHz bus clock and sits
+on a simple register bus (bus_sel, bus_write, bus_addr, bus_wdata,
+bus_rdata). Registers are 32 bits wide, unused bits read 0 and ignore
+writes, and a write takes effect on the clock edge where bus_sel and
+bus_write are both high. bus_rdata is registered: a read loads it on the
+clock edge and it holds until the next read. A power-on reset (por_n)
+clears every field to its reset value, and a system reset (rst_n) clears
+every field except TRIM and CTRL.RANGE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset
+     - register
+     - bits
+     - field
+     - access
+     - reset
+     - system reset
+     - function
+   * - 0x0
+     - CTRL
+     - 0
+     - RANGE
+     - rw
+     - 0
+     - kept
+     - 0 selects 85 C, 1 selects 125 C. Drives RANGE outside a search and returns to RANGE when a search ends.
+   * -
+     -
+     - 1
+     - IE
+     - rw
+     - 0
+     - cleared
+     - interrupt enable
+   * -
+     -
+     - 2
+     - START
+     - w, reads 0
+     -
+     -
+     - 1 starts a trim search, ignored while BUSY
+   * - 0x4
+     - TRIM
+     - 4:0
+     - CODE
+     - rw
+     - 16
+     - kept
+     - the code on TRIM[4:0]; writes are ignored while BUSY, and during a search it reads the code applied
+   * - 0x8
+     - STATUS
+     - 0
+     - ALARM
+     - r
+     - 0
+     - cleared
+     - ALARM after the two-flop synchroniser
+   * -
+     -
+     - 1
+     - FLAG
+     - r, write 1 to clear
+     - 0
+     - cleared
+     - set while the synchronised ALARM is high, and setting wins over clearing; the interrupt is FLAG and IE
+   * -
+     -
+     - 2
+     - BUSY
+     - r
+     - 0
+     - cleared
+     - search running
+   * -
+     -
+     - 3
+     - DONE
+     - r
+     - 0
+     - cleared
+     - the last search found a code; cleared when a search starts
+   * -
+     -
+     - 4
+     - FAIL
+     - r
+     - 0
+     - cleared
+     - the last search was out of range; cleared when a search starts
+   * - 0xC
+     - SETTLE
+     - 7:0
+     - DWELL
+     - rw
+     - 32
+     - cleared
+     - dwell of one search step in units of 64 clocks (32 gives 40.96 us at 50 MHz, 0 gives 256 units); a write during a search applies from the next step
+
+ALARM itself goes straight to the power manager as an asynchronous
+wake-up and never depends on this logic or on a clock. A search started
+with START runs the trim procedure above with one dwell of SETTLE a step.
+It ends with DONE and the trim code in TRIM, or with FAIL and TRIM at 0
+(ALARM high at code 0, a part that trips too cool) or 31 (no flip, a part
+that trips too hot). ALARM rises during every successful search, so
+FLAG must be cleared after it. A system reset during a search ends the
+search and leaves TRIM and RANGE where the search had them.
+
+Firmware
+--------
+
+Restore TRIM, then RANGE, before anything else after any reset, before the
+interrupt is enabled. hohta_ctrl keeps TRIM and RANGE through every reset
+but power-on, so that a system reset does not return TRIM to 16. Any edge
+on TRIM or RANGE re-arms the comparator: it forces the set tap for the
+re-arm window (7.5 to 17 us) and a valid alarm drops for that time if the
+new code does not trip. Write TRIM once, with its final value, and ignore
+ALARM and the sticky flag for 25 us after any write of TRIM or RANGE.
+
+Power-up, supply dips and mode changes
+--------------------------------------
+
+ALARM is held low until RDY. RDY rises about 20 us after the bias current
+has been established and VDD has cleared a supply check (1.31 to 1.48 V
+over the corners), and the first decision after RDY is made against the
+set tap, so a die inside the hysteresis band at power-up starts with ALARM
+low. After a 10 us ramp of VDD and VREF, ALARM settles to its final state
+within 25 us at every corner from -40 to 140 C, with no pulse of the
+opposite state.
+
+RDY falls within 0.3 us (tt) when the bias current halves or VDD falls
+below the supply check. ALARM is then low, which is harmless because the
+microcontroller is in brown-out reset, and the part starts again as at
+power-up, so a die inside the hysteresis band comes back with ALARM low.
+VDD steps between 1.62 and 1.98 V with 100 ns and 1 us edges move no ALARM
+edge with the die 1 C inside its set or clear point.
+
+A change of RANGE re-arms the comparator, so the new range decides against
+its own set point. A die at 121 C with RANGE 0 and ALARM high releases when
+RANGE goes to 1, and a die at 100 C asserts when RANGE goes from 1 to 0.
+
+Layout
+------
+
+The comparator and the Schmitt buffer are drawn by Magic Tcl scripts on
+the kit's device generators (``layout/``). The input pair is ten fingers
+in one row, D A B B A A B B A D, in its own n-well tied to the common
+source and inside a substrate ring. The mirror load is D A B B A D below
+it, and the set and clear gates are mirror images about the reference
+input, with their drives run away from VBE. Both cells are DRC clean and
+match their schematics (``signoff/hohta_core.toml``). The bias, sense,
+taps and re-arm blocks are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+   * - hohta_comp
+     - 77.6 x 22.0 um
+     - 1707 um2
+   * - hohta_schmitt
+     - 9.4 x 5.8 um
+     - 54.5 um2
+
+Ports are labelled on metal 2 (hohta_comp) and metal 1 (hohta_schmitt),
+in um from the cell origin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - x
+     - y
+   * - hohta_comp
+     - VBE
+     - 7.5
+     - 9.7
+   * - hohta_comp
+     - VSET
+     - 34.7
+     - 19.6
+   * - hohta_comp
+     - VCLR
+     - 37.3
+     - 19.6
+   * - hohta_comp
+     - VBP
+     - 45.0
+     - 9.7
+   * - hohta_comp
+     - OUT
+     - 68.67
+     - 19.6
+   * - hohta_comp
+     - RDY
+     - 70.9
+     - 9.7
+   * - hohta_comp
+     - ARM
+     - 72.1
+     - 10.2
+   * - hohta_comp
+     - VDD
+     - 75.0
+     - 21.6
+   * - hohta_comp
+     - VSS
+     - 76.3
+     - 0.5
+   * - hohta_schmitt
+     - IN
+     - 1.6
+     - 2.68
+   * - hohta_schmitt
+     - RDY
+     - 7.9
+     - 2.68
+   * - hohta_schmitt
+     - ALARM
+     - 8.82
+     - 2.23
+   * - hohta_schmitt
+     - VDD
+     - 0.2
+     - 5.44
+   * - hohta_schmitt
+     - VSS
+     - 0.2
+     - 0.24
+
+.. figure:: plots/hohta_comp.png
+
+   hohta_comp (``make layout-png``).
+
+.. figure:: plots/hohta_schmitt.png
+
+   hohta_schmitt (``make layout-png``).

@@ -1,0 +1,1 @@
+"""Trip points, hysteresis and trimmed spread of HOHTA from its block fits."""
