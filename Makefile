@@ -40,11 +40,11 @@ layout: $(DRAWN:%=build/layout/%.gds)
 layout-png: layout
 	for cell in $(DRAWN); do klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png -r layout/snapshot.py || exit 1; done
 
-# datasheet plots: func and response at tt, the model at every corner
+# datasheet plots: func and response at tt, and the model fits of model-record
 plots: netlists layout
-	signoff sim $(CONFIG) func response --corner tt --samples 0 --out build/plots/tt
-	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 --out build/plots/model
-	python3 doc/plots.py build/plots
+	signoff sim $(CONFIG) func response --corner tt --samples 0 --out build/signoff/plots
+	test -d build/signoff/model || $(MAKE) model-record
+	python3 doc/plots.py build/signoff/plots build/signoff/model
 
 # model fit at every corner, then every code's trip point and the trimmed spread of 1,000 model samples
 model-record: netlists layout

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs that `make plots` leaves in build/plots.
+"""Datasheet plots from the runs of `make plots` and `make model-record`.
 
-python3 doc/plots.py RUNS writes doc/plots/hysteresis.png, response.png and
-trip_codes.png from the func and response benches at tt and the model bench
-at every corner, and stamps each plot with the commit it was run on.
+python3 doc/plots.py BENCHES MODEL writes doc/plots/hysteresis.png,
+response.png and trip_codes.png from the func and response benches at tt
+(signoff sim output folder BENCHES) and the model bench at every corner
+(folder MODEL), and stamps each plot with the commit it was run on.
 """
 
 import json
@@ -35,8 +36,8 @@ def commit():
     return result.stdout.strip() + ("+changes" if dirty else "")
 
 
-def run_folder(runs, run, bench, corner):
-    folder = Path(runs) / run / "spec" / bench / corner
+def run_folder(runs, bench, corner):
+    folder = Path(runs) / "spec" / bench / corner
     if not folder.is_dir():
         raise measure.MeasureError(f"{folder}: missing, run make plots")
     return folder
@@ -47,7 +48,7 @@ def stamp(figure, text):
 
 
 def hysteresis(runs, label):
-    folder = run_folder(runs, "tt", "func", "tt")
+    folder = run_folder(runs, "func", "tt")
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), sharey=True)
     for axis, threshold in zip(axes, THRESHOLDS):
         up = measure.read_table(folder / f"func_up_{threshold}", ["temp-sweep", "v(alarm)"])
@@ -66,7 +67,7 @@ def hysteresis(runs, label):
 
 
 def response(runs, label):
-    folder = run_folder(runs, "tt", "response", "tt")
+    folder = run_folder(runs, "response", "tt")
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), sharey=True)
     for axis, case in zip(axes, ("assert", "release")):
         wave = measure.read_table(folder / f"response_{case}_85", ["time", "v(alarm)", "v(step)"])
@@ -88,7 +89,7 @@ def trip_codes(runs, label):
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     styles = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
     for corner in CORNERS:
-        path = run_folder(runs, "model", "model", corner) / "model_fit.json"
+        path = run_folder(runs, "model", corner) / "model_fit.json"
         if not path.is_file():
             raise measure.MeasureError(f"{path}: missing")
         try:
@@ -112,14 +113,14 @@ def trip_codes(runs, label):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: doc/plots.py RUNS", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: doc/plots.py BENCHES MODEL", file=sys.stderr)
         return 2
     try:
         label = f"commit {commit()}"
         hysteresis(argv[1], label)
         response(argv[1], label)
-        trip_codes(argv[1], label)
+        trip_codes(argv[2], label)
     except measure.MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
