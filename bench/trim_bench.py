@@ -91,7 +91,9 @@ set wr_singlescale
 save v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(trim0_src) v(range_src)
 option temp={die}
 stop when time > {SETTLE + DWELL:.9g} when v(alarm) > {0.8 * TRIM_VDD}
-tran 50n {stop_time():.9g} 0 0.5u uic
+* with 0.5 us steps one step can cross the end of a re-arm window and land the
+* comparator on its alarm branch a code early
+tran 50n {stop_time():.9g} 0 0.1u uic
 wrdata search v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(trim0_src) v(range_src)
 .endc
 .end

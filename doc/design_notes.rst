@@ -204,8 +204,45 @@ Tap lines cut by solver notes
 Trim search one code early with a longer time step
    With the search transient's largest step raised from 0.5 us to 2 us to
    save time, the part at tt flipped at code 14 instead of 16 (``signoff
-   sim`` of trim at tt), a false alarm 1.8 C under the set point. The
-   search keeps 0.5 us.
+   sim`` of trim at tt), a false alarm 1.8 C under the set point. 0.5 us
+   was not small enough either. The model's trimmed errors sat 0.4 C under
+   the trim bench's, and mismatch sample 1 at tt had a trimmed error of
+   +0.625 C, which a decision at the DC trip point cannot give (CI run of
+   commit df80c5c). That search flipped at code 18 in a single 0.2 us step
+   across the rising edge of ARM, with VBE still 1.2 mV above the
+   comparator's DC decision point. Rerun with 0.1 us and 0.05 us as the
+   largest step (plain ngspice on the same sample), the part flipped 3.2 us
+   into the dwell of code 19 in both. The search now allows 0.1 us, at
+   about 1.6 minutes a run at tt.
+
+Trim search flips within 0.2 C of the set point
+   At tt with no mismatch the DC trip of code 16 is 85.075 C, yet the
+   search at 85 C stops at code 16, with 0.1 us and 0.05 us steps alike.
+   When ARM rises at the end of the re-arm window, hohta_rearm lifts VBP by
+   1.7 mV for about 20 us, the sense current falls, and VBE dips by 0.4 mV,
+   which is more than the 0.15 mV of margin (plain ngspice of the search at
+   tt, commit 3ae4485). A part whose DC trip lies up to about 0.2 C over
+   85 C is therefore trimmed one code high, and its trimmed error can be up
+   to +0.2 C instead of at most 0 C. This is within the trip error budget
+   and is open (design review R43).
+
+Mismatch seed ignored after the header
+   ngspice keeps the first ``.option seed`` it reads, so a seed written
+   after the included header left every block mismatch run of the model
+   bench on the header's draw. The model bench puts its seed above the
+   header and turns mismatch on below it, and rejects a spread of zero.
+
+Failed control lines passed as clean runs
+   ngspice exits 0 after a control line fails (a missing vector, a bad
+   let), so a command bench that checked only the exit code could read
+   the files of an earlier analysis. The trim, bias and model benches now
+   also fail on an error line in the ngspice log.
+
+Unknown outputs reported on a known bus
+   Icarus 13 returns 1 from ``$isunknown`` on some all-zero concatenations,
+   which made the logic bench's reset test report unknown outputs that were
+   0. The bench and verilog/hohta.v test for unknown bits with an XOR
+   reduction instead.
 
 CI near 34 minutes with 30 trim runs
    The first whole run with mismatch at every corner took 33.5 minutes on 8

@@ -14,7 +14,8 @@ who found R33 to R37. The plan was then brought up to the first circuit
 and changed (the re-arm timer in a leaf of its own, a supply-step
 requirement, mismatch at every corner), and a reviewer given only the
 specification and the changed plan found R38 to R40. R41 and R42 came from
-the runs that closed R40. The fix of R40 stays inside hohta_taps and
+the runs that closed R40, and R43 from the comparison of the model with the
+trim search. The fix of R40 stays inside hohta_taps and
 hohta_sense and changes no block, port or budget of the plan, and it was not
 reviewed by a separate reviewer. Each entry names the test or run that
 covers it, and says plainly what is not run yet. Figures name the run that
@@ -432,6 +433,20 @@ which are schematic; or a block bench run by ``make crossings``
        shows.
      - Not fixed. Wells on a quiet node, as in the trees, would remove it.
      - supply_step rows
+   * - R43
+     - low, open
+     - Found when the model was compared with the trim search: when ARM
+       rises at the end of a re-arm window, hohta_rearm lifts VBP by 1.7 mV
+       for about 20 us and VBE dips by 0.4 mV, so the search trims a part
+       whose DC trip lies up to about 0.2 C over 85 C one code high (code
+       16 at tt against 17 from its DC trip; plain ngspice of the search,
+       0.1 us and 0.05 us steps). The same dip follows any TRIM or RANGE
+       write in use.
+     - Not fixed. The trimmed error can reach +0.2 C instead of 0 C, within
+       the budget. A bias leg of its own for hohta_rearm would remove it,
+       and changes the plan's ports.
+     - trip_error rows (transistor trim); the model bench, whose search
+       decides at the DC trip point, predicts trimmed errors without it
 
 Review runs
 -----------
