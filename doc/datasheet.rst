@@ -298,6 +298,13 @@ A change of RANGE re-arms the comparator, so the new range decides against
 its own set point. A die at 121 C with RANGE 0 and ALARM high releases when
 RANGE goes to 1, and a die at 100 C asserts when RANGE goes from 1 to 0.
 
+At the end of every re-arm window the re-arm timer disturbs the bias, and
+the diode voltage dips by about 0.4 mV for about 20 us. A die within about
+0.2 C under the new set point can therefore assert ALARM after a TRIM or
+RANGE write, and the alarm then holds until the die has cooled by the
+hysteresis. The same effect trims a part whose trip lies up to 0.2 C over
+85 C one code high (design review R43).
+
 Layout
 ------
 

@@ -456,7 +456,9 @@ These runs are make targets (``make review``) on the whole circuit at tt,
 rows, which run at the fast corner (ff, 1.98 V, low resistors and
 capacitors) and 122 C, and the band start-up, which runs at slow_cold. The
 figures below are from the schematic of every block, run with ``signoff
-sim`` on commit 4718f98, the revision that added the quiet tap rail.
+sim`` on commit 4718f98, the revision that added the quiet tap rail. The two
+R2 trim runs were run again with the search's 0.1 us step on commit 800bf4f
+(``make review-trim``) and gave the same codes.
 
 .. list-table::
    :header-rows: 1

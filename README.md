@@ -10,7 +10,10 @@ through transmission gates, which gives about 6 C of hysteresis without
 loading the diode. A 5-bit trim moves both taps by one unit (about 0.9 C) a
 code, and a Schmitt buffer drives ALARM. The comparator and the Schmitt
 buffer are drawn in Magic, and every bench simulates them as extracted from
-their layouts.
+their layouts. A small controller, hohta_ctrl, holds the trim code and range
+for software and runs the production trim search, and a Python model fitted
+to block simulations predicts the trip points and the trimmed spread. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             VDD
@@ -69,10 +72,25 @@ corner.
 | trim step, largest and smallest (own rows) | trim.step_max_c / step_min_c | 0.5 to 1 C | 0.92 / 0.89 C | 0.92 / 0.89 C | 0.92 / 0.89 C |
 | clear offset (own rows) | trim.clear_units_min / max | 6.9 to 7.1 units | 7.00 / 7.00 | 7.00 / 7.00 | 7.00 / 7.00 |
 
-The trim search found codes 12 to 20 over the 30 samples. The model, the
-controller and its flow are not built yet, so their rows have no figures.
-Rows that miss, and parts not built yet, are listed with their reasons in
-`signoff/pending`.
+The trim search found codes CODES over the 30 samples.
+
+| row | figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| model agreement, code 16, model minus transistors | model.agree85_c / agree125_c | ±0.5 C at tt | AGREE_TT | AGREE_SC | AGREE_FH |
+| trimmed error, model over mismatch (stretch) | model.trimmed_low_c / trimmed_high_c | ±2.5 C | TRIMMED_TT | TRIMMED_SC | TRIMMED_FH |
+| logic bench, Icarus | logic.failures | 0 | LOGIC | | |
+| setup and hold slack, slow library, 5% derate | flow.setup_slow_ns / hold_slow_ns | at least 0 | SLOW | | |
+| setup and hold slack, fast library, 5% derate | flow.setup_fast_ns / hold_fast_ns | at least 0 | FAST | | |
+| routing violations | flow.route_violations | 0 | ROUTE | | |
+
+The model takes its parameters from block simulations of the same run at
+each corner (the diode on its bias, the taps of every code, the
+comparator's offset and hysteresis) and is compared with one whole-circuit
+temperature sweep at code 16. Its trimmed spread is its own Monte Carlo of
+400 samples over spreads from four fixed-seed mismatch runs of each block;
+its comparator noise (45 to 53 uV rms) is an estimate from .noise. The
+logic and flow rows are not corner-bound and sit at tt. `signoff/pending`
+lists the rows that miss and the parts not built yet; it is empty.
 
 The drawn core is checked on its own by `signoff/hohta_core.toml` (kind
 analog): zero DRC errors in the kit's KLayout deck and Magic's full rules,
@@ -116,12 +134,14 @@ first decision is made against the set tap with VBE settled.
 
 ## Commands
 
-The tools come with the machine: xschem, ngspice, Magic, and `signoff`, the
+The tools come with the machine: xschem, ngspice, Magic, Icarus Verilog,
+Yosys, OpenROAD with the kit's OpenROAD-flow-scripts, and `signoff`, the
 project's sign-off command; KLayout is used only for the layout pictures.
-Python packages are in `requirements.txt`.
+Python packages (numpy, scipy, matplotlib for the plots, pytest) are in
+`requirements.txt`.
 
     make          # the whole circuit at typical: trip points, errors and hysteresis of both ranges
-    make test     # the tests that CI runs (pytest on the measurement code, the tap generator and the crossing runner)
+    make test     # the tests that CI runs (pytest on the measurement code, the model, the bench readers and the generators)
 
 `make signoff` runs `signoff run signoff/hohta.toml`, which CI runs whole
 together with `signoff/hohta_core.toml`. Only a last line of `SIGNOFF PASS`
@@ -131,8 +151,11 @@ build/layout, and `make layout-png` redraws their pictures. Runs too long
 for CI are make targets whose results are recorded in the documents:
 `make review` runs the design review's cases (`doc/design_review.rst`),
 `make crossings` runs the block benches at the crossings of the ranges
-(`doc/crossings.rst`), and `make blocks` runs the block benches of
-`bench/blocks` at tt, with a log each in `build/blocks`.
+(`doc/crossings.rst`), `make model-record` prints the model's trip point of
+every code in both ranges at each corner and its trimmed error over 1,000
+samples (`doc/model_record.rst`), `make plots` draws the datasheet's plots,
+and `make blocks` runs the block benches of `bench/blocks` at tt, with a log
+each in `build/blocks`.
 
 ## Layout of the project
 
@@ -141,7 +164,12 @@ for CI are make targets whose results are recorded in the documents:
 | xschem/ | leaf schematics; hohta_taps is typed out by the script beside it, the others are edited as schematics |
 | netlist/ | hohta.spice, the top that joins the six leaves with estimated wire loads |
 | layout/ | one Magic Tcl script for each drawn cell, and the script that draws their pictures |
-| bench/ | ngspice decks of the whole circuit, the trim and bias command benches, measure.py; block benches in blocks/, the drawn cells' benches in core/, the review runs in review/ |
-| tests/ | pytest for the measurement code, the generator and the crossing runner; planted faults in faults/ |
+| bench/ | ngspice decks of the whole circuit, the trim, bias and model command benches, measure.py; block benches in blocks/, the drawn cells' benches in core/, the review runs in review/ |
+| rtl/ | hohta_ctrl, the controller (SystemVerilog) |
+| verilog/ | hohta.v, the pin-level model of the macro |
+| tb/ | the Icarus bench of hohta_ctrl around hohta.v, and its command bench |
+| flow/ | the OpenROAD flow configuration of hohta_ctrl and the script that runs and times it |
+| model/ | the Python model and its record |
+| tests/ | pytest for the measurement code, the model, the bench readers, the generators and the crossing runner; planted faults in faults/ |
 | signoff/ | the two configurations, the copy of the locked limits, and pending |
-| doc/ | design review, design notes, crossing runs, layout pictures |
+| doc/ | datasheet, design review, design notes, crossing runs, model record, plots and the scripts that make the plots and the datasheet's table |
