@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+import trim_bench  # noqa: E402
+from trim_bench import environment, run_ngspice  # noqa: E402
 from model import diode as diode_fit  # noqa: E402
 from model import fit, spread, taps as taps_model, trip  # noqa: E402
 from model.drift import Drift  # noqa: E402
@@ -40,18 +42,6 @@ BOLTZMANN = 1.380649e-23
 MISMATCH_SEEDS = (101, 102, 103, 104)
 SPREAD_CODES = (12, 16, 20)
 LOWEST_GAIN = 10.0
-
-# ngspice exits 0 after a failed control line, so its log is read as well
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise measure.MeasureError(f"not set: {' '.join(missing)}")
-    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-            Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-            Path(os.environ["SIGNOFF_DIR"]).resolve(),
-            float(os.environ["SIGNOFF_VDD"]))
-
 
 def models(header, netlist, seed=None):
     """Header and cells; a seed turns mismatch on with its own draw.
@@ -236,65 +226,9 @@ def noise_deck(header, netlist, vdd, threshold, range_bit, level):
 
 def circuit_deck(header, netlist, vdd):
     """Rising trip of the whole circuit at code 16 in both ranges."""
-    bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 {vdd if (MID_CODE >> bit) & 1 else 0}"
-                     for bit in range(4, -1, -1))
-    sweeps = []
-    for index, threshold in enumerate(THRESHOLDS):
-        first, last = threshold + CIRCUIT_WINDOW[0], threshold + CIRCUIT_WINDOW[1]
-        sweeps.append(f"""alterparam range={index}
-alterparam state=0
-reset
-dc temp {first} {last} 2
-let half = v(vdd)[0] / 2
-let index = vector(length(v(alarm)))
-let past_set = {first} + 2 * vecmax((v(alarm) lt half) * index) + 2
-let fine_first = past_set - 2
-set fine_first = "$&fine_first"
-let fine_last = past_set + 0.1
-set fine_last = "$&fine_last"
-reset
-dc temp $fine_first $fine_last 0.05
-let final = v(alarm)[length(v(alarm)) - 1]
-if final < v(vdd)[0] / 2
-  let fine_last = $fine_last + 2.5
-  set fine_last = "$&fine_last"
-  dc temp $fine_first $fine_last 0.05
-end
-wrdata circuit_{threshold} v(alarm)""")
-    return f"""hohta at code {MID_CODE}, {vdd} V, rising temperature
-{models(header, netlist)}
-.include {ROOT / 'netlist' / 'hohta.spice'}
-.include {ROOT / 'bench' / 'harness.spice'}
-.param range=0
-
-vdd vdd 0 {vdd}
-vref vref_src 0 1.2
-vrange range_src 0 {{range*{vdd}}}
-{bits}
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(alarm) v(vdd)
-{chr(10).join(sweeps)}
-.endc
-.end
-"""
-
-
-def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.spice"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {deck.name}, see {log.name}")
-    failure = measure.ngspice_failure(log.read_text(errors="replace"))
-    if failure:
-        raise measure.MeasureError(f"ngspice failed on {deck.name}: {failure}")
+    windows = {threshold: (threshold + CIRCUIT_WINDOW[0], threshold + CIRCUIT_WINDOW[1])
+               for threshold in THRESHOLDS}
+    return trim_bench.sweep_deck(header, netlist, MID_CODE, vdd, windows, "circuit")
 
 
 def fresh(path):

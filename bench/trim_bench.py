@@ -100,12 +100,12 @@ wrdata search v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(tri
 """
 
 
-def sweep_deck(header, netlist, code, vdd):
+def sweep_deck(header, netlist, code, vdd, windows=SWEEPS, prefix="trimmed"):
     bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 {vdd if (code >> bit) & 1 else 0}"
                      for bit in range(4, -1, -1))
     sweeps = []
     for index, threshold in enumerate(THRESHOLDS):
-        first, last = SWEEPS[threshold]
+        first, last = windows[threshold]
         sweeps.append(f"""alterparam range={index}
 alterparam state=0
 reset
@@ -125,7 +125,7 @@ if final < v(vdd)[0] / 2
   set fine_last = "$&fine_last"
   dc temp $fine_first $fine_last 0.05
 end
-wrdata trimmed_{threshold} v(alarm)""")
+wrdata {prefix}_{threshold} v(alarm)""")
     return f"""hohta trimmed trip points at code {code}, {vdd} V
 {includes(header, netlist)}
 .param range=0
