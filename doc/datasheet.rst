@@ -148,9 +148,8 @@ code. The search starts from the powered state with code 16:
 
 A dwell must be at least 40 us, so that a flip with less than one step of
 overdrive is still seen at its own code. hohta_ctrl runs this sequence in
-hardware (below). After trim the error is within the limits of the
-trip_error rows at every corner, because the supply, the 125 C range and
-the comparator's drift are all inside the error budget.
+hardware (below). The trip_error rows above give the error after this
+trim, found by the same sequence on the transistors, at every corner.
 
 Register map
 ------------
@@ -162,7 +161,9 @@ writes, and a write takes effect on the clock edge where bus_sel and
 bus_write are both high. bus_rdata is registered: a read loads it on the
 clock edge and it holds until the next read. A power-on reset (por_n)
 clears every field to its reset value, and a system reset (rst_n) clears
-every field except TRIM and CTRL.RANGE.
+every field except TRIM and CTRL.RANGE. Both resets may assert at any
+time but must be released in step with the clock, as from the system's
+reset synchroniser, because hohta_ctrl has none of its own.
 
 .. list-table::
    :header-rows: 1

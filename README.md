@@ -44,7 +44,8 @@ Whole circuit, with hohta_comp and hohta_schmitt extracted from their
 layouts (capacitance only) and the other four blocks as schematics with the
 estimated wire loads of netlist/hohta.spice. Each figure comes from the
 named bench of `signoff/hohta.toml` at the named corner, in the `signoff
-run` of `.ci/run` on a clean clone of commit df80c5c; slow_cold is ss,
+run` of `.ci/run` on a clean clone of commit 6a8a688 (SIGNOFF PASS on both
+configurations, exit 0, 25.1 minutes on 8 cores); slow_cold is ss,
 1.62 V, high resistors and capacitors, and fast_hot is ff, 1.98 V, low
 ones. Trip, chatter, response and supply benches set the die temperature
 themselves. The trip error rows have 10 fixed-seed mismatch samples at each
@@ -52,7 +53,7 @@ corner.
 
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -0.58 to +0.63 / -0.83 to +0.37 C | -1.23 to -0.38 / -1.53 to -0.58 C | -0.23 to +0.42 / -0.53 to +0.32 C |
+| trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -0.58 to +0.03 / -0.83 to -0.33 C | -1.23 to -0.38 / -1.53 to -0.58 C | -0.23 to +0.42 / -0.53 to +0.32 C |
 | hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.30 C | 6.45 / 6.35 C |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | response, slowest of four | response.*_us | at most 5 us | 1.25 us | 1.45 us | 1.06 us |
@@ -72,16 +73,16 @@ corner.
 | trim step, largest and smallest (own rows) | trim.step_max_c / step_min_c | 0.5 to 1 C | 0.92 / 0.89 C | 0.92 / 0.89 C | 0.92 / 0.89 C |
 | clear offset (own rows) | trim.clear_units_min / max | 6.9 to 7.1 units | 7.00 / 7.00 | 7.00 / 7.00 | 7.00 / 7.00 |
 
-The trim search found codes CODES over the 30 samples.
+The trim search found codes 12 to 20 over the 30 samples.
 
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| model agreement, code 16, model minus transistors | model.agree85_c / agree125_c | ±0.5 C at tt | AGREE_TT | AGREE_SC | AGREE_FH |
-| trimmed error, model over mismatch (stretch) | model.trimmed_low_c / trimmed_high_c | ±2.5 C | TRIMMED_TT | TRIMMED_SC | TRIMMED_FH |
-| logic bench, Icarus | logic.failures | 0 | LOGIC | | |
-| setup and hold slack, slow library, 5% derate | flow.setup_slow_ns / hold_slow_ns | at least 0 | SLOW | | |
-| setup and hold slack, fast library, 5% derate | flow.setup_fast_ns / hold_fast_ns | at least 0 | FAST | | |
-| routing violations | flow.route_violations | 0 | ROUTE | | |
+| model agreement, code 16, model minus transistors | model.agree85_c / agree125_c | ±0.5 C at tt | +0.02 / +0.01 C | -0.02 / -0.01 C | +0.01 / -0.02 C |
+| trimmed error, model over mismatch (stretch) | model.trimmed_low_c / trimmed_high_c | ±2.5 C | -1.34 to +0.06 C | -1.84 to -0.35 C | -1.07 to +0.40 C |
+| logic bench, Icarus | logic.failures | 0 | 0 failures | | |
+| setup and hold slack, slow library, 5% derate | flow.setup_slow_ns / hold_slow_ns | at least 0 | +7.82 / +0.63 ns | | |
+| setup and hold slack, fast library, 5% derate | flow.setup_fast_ns / hold_fast_ns | at least 0 | +10.67 / +0.16 ns | | |
+| routing violations | flow.route_violations | 0 | 0 | | |
 
 The model takes its parameters from block simulations of the same run at
 each corner (the diode on its bias, the taps of every code, the
