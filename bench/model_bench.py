@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import trim_bench  # noqa: E402
-from trim_bench import environment, run_ngspice  # noqa: E402
+from trim_bench import environment, read_taps, run_ngspice, taps_deck  # noqa: E402
 from model import diode as diode_fit  # noqa: E402
 from model import fit, spread, taps as taps_model, trip  # noqa: E402
 from model.drift import Drift  # noqa: E402
@@ -78,33 +78,6 @@ def diode_deck(header, netlist, supplies, temperatures, seed=None):
 vdd vdd 0 {TRIM_VDD}
 {bias_lines()}
 xsense vdd vss vbp vbe hohta_sense
-
-{control(lines)}"""
-
-
-def taps_deck(header, netlist, vdd, codes, seed=None, name="taps"):
-    """Set and clear taps, and the string's top, of the listed codes in both ranges."""
-    lines = []
-    for range_bit, threshold in enumerate(THRESHOLDS):
-        lines.append(f"option temp={threshold}")
-        lines.append(f"alter vrange dc={range_bit * vdd}")
-        for code in codes:
-            for bit in range(5):
-                lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}")
-            lines.append("op")
-            lines.append(f'echo "tap {range_bit} {code} $&v(vset) $&v(vclr) $&v(vref)" >> {name}')
-    bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 1k"
-                     for bit in range(4, -1, -1))
-    return f"""hohta_taps at {vdd} V
-{models(header, netlist, seed)}
-
-vdd vdd 0 {vdd}
-vref vref_src 0 1.2
-rref vref_src vref 1k
-vrange range_src 0 0
-rrange range_src range 1k
-{bits}
-xtaps vdd 0 vref trim4 trim3 trim2 trim1 trim0 range vset vclr hohta_taps
 
 {control(lines)}"""
 
@@ -237,31 +210,6 @@ def fresh(path):
     return path
 
 
-def read_taps(path, codes):
-    """{(range, code): (vset, vclr, vref)} from the `tap RANGE CODE VSET VCLR VREF` lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0] != "tap":
-            continue
-        try:
-            if len(words) != 6:
-                raise ValueError
-            values = tuple(float(word) for word in words[3:])
-            found[(int(words[1]), int(words[2]))] = values
-        except ValueError:
-            raise measure.MeasureError(f"{path}: unreadable tap line: {line}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise measure.MeasureError(f"{path}: a tap is not finite: {line}")
-    wanted = {(range_bit, code) for range_bit in (0, 1) for code in codes}
-    if set(found) != wanted:
-        raise measure.MeasureError(f"{path}: taps missing for {sorted(wanted - set(found))[:4]}")
-    return found
-
-
 def taps_from(found):
     return taps_model.Taps(
         tuple(tuple(found[(range_bit, code)][0] for code in range(taps_model.CODES)) for range_bit in (0, 1)),
@@ -391,7 +339,7 @@ def diodes(folder, header, netlist, vdd):
 
 def taps_nominal(folder, header, netlist, vdd):
     fresh(folder / "taps")
-    run_ngspice(folder, "taps", taps_deck(header, netlist, vdd, range(taps_model.CODES)))
+    run_ngspice(folder, "taps", taps_deck(models(header, netlist), vdd, range(taps_model.CODES)))
     taps = taps_from(read_taps(folder / "taps", range(taps_model.CODES)))
     try:
         taps_model.check(taps)
@@ -459,7 +407,7 @@ def mismatch(folder, header, netlist, vdd, part):
 
         name = f"taps_seed{seed}"
         fresh(folder / name)
-        run_ngspice(folder, name, taps_deck(header, netlist, vdd, SPREAD_CODES, seed, name))
+        run_ngspice(folder, name, taps_deck(models(header, netlist, seed), vdd, SPREAD_CODES, name))
         for (range_bit, code), values in read_taps(folder / name, SPREAD_CODES).items():
             for level, nominal in zip(values[:2], (part.taps.set[range_bit][code], part.taps.clear[range_bit][code])):
                 tap_moves.append(level - nominal)

@@ -170,26 +170,27 @@ wrdata diode v(xdut.vbe)
 """
 
 
-def taps_deck(header, netlist, vdd):
-    """Set and clear tap of every code in both ranges, from the taps block alone.
+def taps_deck(models, vdd, codes=range(32), name="taps"):
+    """Set and clear taps, and the string's top, of the listed codes in both ranges,
+    from the taps block alone.
 
     The trees carry no dc current, so the comparator that loads them in the
     whole circuit moves no tap; the block alone solves in a fraction of the time.
+    models holds the deck's model and cell lines.
     """
-    lines = []
-    for index, threshold in enumerate(THRESHOLDS):
+    lines = ["set num_threads=1"]
+    for range_bit, threshold in enumerate(THRESHOLDS):
         lines.append(f"option temp={threshold}")
-        lines.append(f"alter vrange dc={index * vdd}")
-        for code in range(32):
+        lines.append(f"alter vrange dc={range_bit * vdd}")
+        for code in codes:
             for bit in range(5):
                 lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}")
             lines.append("op")
-            lines.append(f'echo "tap {threshold} {code} $&v(vset) $&v(vclr)" >> taps')
+            lines.append(f'echo "tap {range_bit} {code} $&v(vset) $&v(vclr) $&v(vref)" >> {name}')
     bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 1k"
                      for bit in range(4, -1, -1))
-    return f"""hohta taps of every code at {vdd} V
-.include {header}
-.include {netlist}
+    return f"""hohta_taps at {vdd} V
+{models}
 
 vdd vdd 0 {vdd}
 vref vref_src 0 1.2
@@ -200,30 +201,35 @@ rrange range_src range 1k
 xtaps vdd 0 vref trim4 trim3 trim2 trim1 trim0 range vset vclr hohta_taps
 
 .control
-set num_threads=1
 {chr(10).join(lines)}
 .endc
 .end
 """
 
 
-def read_taps(path):
-    """Set and clear taps from the taps deck's `tap THRESHOLD CODE VSET VCLR` lines."""
-    if not Path(path).is_file():
+def read_taps(path, codes=range(32)):
+    """{(range, code): (vset, vclr, vref)} from the `tap RANGE CODE VSET VCLR VREF` lines."""
+    path = Path(path)
+    if not path.is_file():
         raise measure.MeasureError(f"{path}: missing")
-    taps = {threshold: {} for threshold in THRESHOLDS}
-    for line in Path(path).read_text().splitlines():
+    found = {}
+    for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) == 5 and words[0] == "tap":
-            try:
-                threshold, code = int(words[1]), int(words[2])
-                taps.setdefault(threshold, {})[code] = (float(words[3]), float(words[4]))
-            except ValueError:
-                raise measure.MeasureError(f"unreadable tap line: {line}") from None
-    for threshold in THRESHOLDS:
-        if sorted(taps[threshold]) != list(range(32)):
-            raise measure.MeasureError(f"taps of the {threshold} C range are incomplete")
-    return taps
+        if not words or words[0] != "tap":
+            continue
+        try:
+            if len(words) != 6:
+                raise ValueError
+            values = tuple(float(word) for word in words[3:])
+            found[(int(words[1]), int(words[2]))] = values
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unreadable tap line: {line}") from None
+        if not all(np.isfinite(values)):
+            raise measure.MeasureError(f"{path}: a tap is not finite: {line}")
+    wanted = {(range_bit, code) for range_bit in (0, 1) for code in codes}
+    if set(found) != wanted:
+        raise measure.MeasureError(f"{path}: taps missing for {sorted(wanted - set(found))[:4]}")
+    return found
 
 
 def trip_temperatures(temperature, diode, volts):
@@ -309,9 +315,12 @@ def span(folder, header, netlist, vdd):
     if taps.exists():
         taps.unlink()
     run_ngspice(folder, "diode", diode_deck(header, netlist, vdd))
-    run_ngspice(folder, "taps", taps_deck(header, netlist, vdd))
+    run_ngspice(folder, "taps", taps_deck(f".include {header}\n.include {netlist}", vdd))
     diode = measure.read_table(folder / "diode", ["temp-sweep", "v(xdut.vbe)"])
-    return reach(diode["temp-sweep"], diode["v(xdut.vbe)"], read_taps(taps))
+    found = read_taps(taps)
+    by_threshold = {threshold: {code: found[(range_bit, code)][:2] for code in range(32)}
+                    for range_bit, threshold in enumerate(THRESHOLDS)}
+    return reach(diode["temp-sweep"], diode["v(xdut.vbe)"], by_threshold)
 
 
 def main(argv):

@@ -35,6 +35,13 @@ therefore rises at the set point and falls only when the die has cooled by
 the hysteresis, about 6.4 C. Both taps are fractions of VREF, so the
 supply does not enter the threshold.
 
+Unless a sentence names another run, every figure in this manual comes from
+the run named under Electrical characteristics, in which the comparator and
+the Schmitt buffer are simulated from their extracted layouts and the other
+blocks from their schematics. The slope and unit above are the model
+bench's fit in that run at tt (1.93 to 1.97 mV/C between 85 and 125 C,
+1.7615 mV a unit).
+
 Pins
 ----
 
@@ -52,7 +59,7 @@ Pins
      -
    * - VREF
      - input
-     - 1.2 V reference, loaded by 2.2 uA
+     - 1.2 V reference, loaded by the string of 680 units (about 537 kOhm, 2.2 uA)
    * - TRIM[4:0]
      - input
      - trim code, VDD logic levels; code 16 is mid code and code 0 trips hottest
@@ -281,14 +288,17 @@ Power-up, supply dips and mode changes
 --------------------------------------
 
 ALARM is held low until RDY. RDY rises about 20 us after the bias current
-has been established and VDD has cleared a supply check (1.31 to 1.48 V
-over the corners), and the first decision after RDY is made against the
+has been established and VDD has cleared a supply check (1.32 to 1.41 V at
+tt from -40 to 140 C, bench/blocks/bias_supply.spice in plain ngspice on the
+schematic of commit 7c8f298; 1.31 to 1.48 V over tt, ss and ff in design
+review R24), and the first decision after RDY is made against the
 set tap, so a die inside the hysteresis band at power-up starts with ALARM
 low. After a 10 us ramp of VDD and VREF, ALARM settles to its final state
 within 25 us at every corner from -40 to 140 C, with no pulse of the
 opposite state.
 
-RDY falls within 0.3 us (tt) when the bias current halves or VDD falls
+RDY falls 0.23 to 0.27 us after the bias current halves (tt, -40 to
+140 C, bench/blocks/bias_rdy_fall.spice in the same way), or when VDD falls
 below the supply check. ALARM is then low, which is harmless because the
 microcontroller is in brown-out reset, and the part starts again as at
 power-up, so a die inside the hysteresis band comes back with ALARM low.
@@ -300,7 +310,8 @@ its own set point. A die at 121 C with RANGE 0 and ALARM high releases when
 RANGE goes to 1, and a die at 100 C asserts when RANGE goes from 1 to 0.
 
 At the end of every re-arm window the re-arm timer disturbs the bias, and
-the diode voltage dips by about 0.4 mV for about 20 us. A die within about
+the diode voltage dips by about 0.4 mV for about 20 us (plain ngspice of
+the trim search at tt on commit 3ae4485, extracted core). A die within about
 0.2 C under the new set point can therefore assert ALARM after a TRIM or
 RANGE write, and the alarm then holds until the die has cooled by the
 hysteresis. The same effect trims a part whose trip lies up to 0.2 C over

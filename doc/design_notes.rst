@@ -211,7 +211,7 @@ Trim search one code early with a longer time step
    commit df80c5c). That search flipped at code 18 in a single 0.2 us step
    across the rising edge of ARM, with VBE still 1.2 mV above the
    comparator's DC decision point. Rerun with 0.1 us and 0.05 us as the
-   largest step (plain ngspice on the same sample), the part flipped 3.2 us
+   largest step (plain ngspice on the same sample, extracted core), the part flipped 3.2 us
    into the dwell of code 19 in both. The search now allows 0.1 us, at
    about 1.6 minutes a run at tt.
 
@@ -221,7 +221,7 @@ Trim search flips within 0.2 C of the set point
    When ARM rises at the end of the re-arm window, hohta_rearm lifts VBP by
    1.7 mV for about 20 us, the sense current falls, and VBE dips by 0.4 mV,
    which is more than the 0.15 mV of margin (plain ngspice of the search at
-   tt, commit 3ae4485). A part whose DC trip lies up to about 0.2 C over
+   tt, commit 3ae4485, extracted core). A part whose DC trip lies up to about 0.2 C over
    85 C is therefore trimmed one code high, and its trimmed error can be up
    to +0.2 C instead of at most 0 C. This is within the trip error budget
    and is open (design review R43).
@@ -237,6 +237,12 @@ Failed control lines passed as clean runs
    let), so a command bench that checked only the exit code could read
    the files of an earlier analysis. The trim, bias and model benches now
    also fail on an error line in the ngspice log.
+
+Noise analysis with no data
+   The comparator's noise deck first reported "no data saved for Noise
+   analysis", because a save list kept the noise vectors out, and its
+   spectra are not always in plots named noise1 and noise3. The noise deck
+   saves nothing and reads the spectra with ``setplot previous``.
 
 Unknown outputs reported on a known bus
    Icarus 13 returns 1 from ``$isunknown`` on some all-zero concatenations,

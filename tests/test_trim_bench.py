@@ -134,13 +134,14 @@ def test_reach_fails_on_a_rising_diode_or_a_tap_off_the_sweep():
 
 def test_read_taps(tmp_path):
     log = tmp_path / "span.log"
-    lines = [f"tap {threshold} {code} {0.5 + code * 1e-3} {0.6 + code * 1e-3}"
-             for threshold in (85, 125) for code in range(32)]
+    lines = [f"tap {range_bit} {code} {0.5 + code * 1e-3} {0.6 + code * 1e-3} 1.199"
+             for range_bit in (0, 1) for code in range(32)]
     log.write_text("Doing analysis\n" + "\n".join(lines) + "\n")
     taps = trim_bench.read_taps(log)
-    assert taps[125][31] == (pytest.approx(0.531), pytest.approx(0.631))
+    assert taps[(1, 31)] == (pytest.approx(0.531), pytest.approx(0.631), pytest.approx(1.199))
+    assert taps[(0, 2)][0] == pytest.approx(0.502)
     log.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(measure.MeasureError, match="incomplete"):
+    with pytest.raises(measure.MeasureError, match="missing for"):
         trim_bench.read_taps(log)
     log.write_text("\n".join(lines).replace("0.531", "0.5x1") + "\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):

@@ -123,15 +123,17 @@ reference input, and their drives run away from VBE.
 | ALARM | output | high while the die is over the selected threshold |
 
 An edge on RANGE or on any TRIM bit forces the comparator onto the set tap
-for about 11 us (7.5 to 17 us over the corners), so the decision is made
-again against the new set point.
+for about 11 us (7.5 to 17 us over the corners, window bench in the CI run
+above), so the decision is made again against the new set point.
 ALARM is held low until RDY, about 20 us after the bias current is
-established and the supply has cleared a supply check (1.31 to 1.48 V at tt,
-ss and ff from -40 to 140 C; bench/blocks/bias_supply.spice, schematic). RDY
-falls again when the bias current halves (0.23 to 0.27 us later at tt;
-bench/blocks/bias_rdy_fall.spice, schematic) or the supply drops
-below the check, and then waits another 20 us, so after a brown-out the
-first decision is made against the set tap with VBE settled.
+established and the supply has cleared a supply check. The check trips at
+1.32 to 1.41 V at tt from -40 to 140 C (bench/blocks/bias_supply.spice,
+plain ngspice on the schematic of commit 7c8f298), and at 1.31 to 1.48 V
+over tt, ss and ff (design review R24). RDY falls again when the bias
+current halves (0.23 to 0.27 us later at tt, bench/blocks/bias_rdy_fall.spice
+in the same way) or the supply drops below the check, and then waits
+another 20 us, so after a brown-out the first decision is made against the
+set tap with VBE settled.
 
 ## Commands
 
