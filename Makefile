@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist $<
 
 # drawn core: one magic script a cell, gds and mag under build/layout
-DRAWN := hohta_comp hohta_schmitt
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/hohta_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -119,7 +119,7 @@ def startup_deck(setup):
 
 vdd vdd 0 pwl(0 0 {RAMP_US}u {vdd})
 vss vss 0 0
-xbias vdd vss vbp rdy {CELL}
+xbias vdd vss vbp vbr rdy {CELL}
 crdy rdy vss 10f
 {load_lines()}
 
@@ -152,7 +152,7 @@ def loop_deck(setup, loop_file):
 vdd vdd 0 {vdd}
 vss vss 0 0
 vloop loop_in vss dc 0 ac 1
-xbias vdd vss vbp rdy loop_in loop_return {LOOP_CELL}
+xbias vdd vss vbp vbr rdy loop_in loop_return {LOOP_CELL}
 {load_lines()}
 .nodeset v(vbp)={vdd - 0.6}
 

@@ -61,7 +61,7 @@ def control(lines):
 
 def bias_lines():
     return f"""vss vss 0 0
-xbias vdd vss vbp rdy_bias hohta_bias
+xbias vdd vss vbp vbr rdy_bias hohta_bias
 crdy rdy_bias vss 10f
 .include {ROOT / 'bench' / 'blocks' / 'bias_load.inc'}"""
 

@@ -2,15 +2,16 @@
 
 .subckt hohta VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE ALARM
 
-xbias VDD VSS VBP RDY hohta_bias
+xbias VDD VSS VBP VBR RDY hohta_bias
 xsense VDD VSS VBP VBE hohta_sense
 xtaps VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE VSET VCLR hohta_taps
 xcomp VDD VSS VBP VBE VSET VCLR RDY ARM OUT hohta_comp
-xrearm VDD VSS VBP RANGE TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] ARM hohta_rearm
+xrearm VDD VSS VBR RANGE TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] ARM hohta_rearm
 xschmitt VDD VSS OUT RDY ALARM hohta_schmitt
 
 * estimated wire loads, 0.1 fF/um of metal 2 over the block spacing
 cwire_vbp VBP VSS 40f
+cwire_vbr VBR VSS 20f
 cwire_vbe VBE VSS 15f
 cwire_vset VSET VSS 10f
 cwire_vclr VCLR VSS 10f

@@ -7,7 +7,8 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=VBP}
-C {opin.sym} -400 -280 0 0 {name=p4 lab=RDY}
+C {opin.sym} -400 -280 0 0 {name=p183 lab=VBR}
+C {opin.sym} -400 -240 0 0 {name=p4 lab=RDY}
 T {beta multiplier, K = 4} 0 -1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MREF W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 0 {name=p5 lab=VBP}
@@ -270,3 +271,16 @@ C {lab_pin.sym} 3220 1770 0 0 {name=p179 lab=RDY}
 C {lab_pin.sym} 3180 1800 0 0 {name=p180 lab=FAULT}
 C {lab_pin.sym} 3220 1830 0 0 {name=p181 lab=VSS}
 C {lab_pin.sym} 3220 1800 0 0 {name=p182 lab=VSS}
+T {re-arm leg, its own diode so the timer's kicks stay off vbp} 0 -1600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1400 0 0 {name=MRDIODE W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -1370 0 0 {name=p184 lab=VBR}
+C {lab_pin.sym} -20 -1400 0 0 {name=p185 lab=VBR}
+C {lab_pin.sym} 20 -1430 0 0 {name=p186 lab=VDD}
+C {lab_pin.sym} 20 -1400 0 0 {name=p187 lab=VDD}
+T {unit device, as mref, so the timer's units copy the bias current} -20 -1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -1400 0 0 {name=MRSINK W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -1430 0 0 {name=p188 lab=VBR}
+C {lab_pin.sym} 380 -1400 0 0 {name=p189 lab=VBN}
+C {lab_pin.sym} 420 -1370 0 0 {name=p190 lab=VSS}
+C {lab_pin.sym} 420 -1400 0 0 {name=p191 lab=VSS}
+T {copy of m1} 380 -1355 0 0 0.2 0.2 {}

@@ -6,40 +6,40 @@ S {}
 E {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1160 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -1120 0 0 {name=p3 lab=VBP}
+C {ipin.sym} -400 -1120 0 0 {name=p3 lab=VBR}
 C {ipin.sym} -400 -1080 0 0 {name=p4 lab=RANGE}
 C {ipin.sym} -400 -1040 0 0 {name=p5 lab=TRIM[4:0]}
 C {opin.sym} -400 -1000 0 0 {name=p6 lab=ARM}
 T {re-arm timer} 5800 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -1100 0 0 {name=MR0 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -1070 0 1 {name=l7 lab=tm1}
-C {lab_pin.sym} 5780 -1100 0 0 {name=l8 lab=VBP}
+C {lab_pin.sym} 5780 -1100 0 0 {name=l8 lab=VBR}
 C {lab_pin.sym} 5820 -1130 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 5820 -1100 0 1 {name=l10 lab=VDD}
 T {6 units in series, about 50 nA} 5890 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -970 0 0 {name=MR1 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -940 0 1 {name=l11 lab=tm2}
-C {lab_pin.sym} 5780 -970 0 0 {name=l12 lab=VBP}
+C {lab_pin.sym} 5780 -970 0 0 {name=l12 lab=VBR}
 C {lab_pin.sym} 5820 -1000 0 1 {name=l13 lab=tm1}
 C {lab_pin.sym} 5820 -970 0 1 {name=l14 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -840 0 0 {name=MR2 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -810 0 1 {name=l15 lab=tm3}
-C {lab_pin.sym} 5780 -840 0 0 {name=l16 lab=VBP}
+C {lab_pin.sym} 5780 -840 0 0 {name=l16 lab=VBR}
 C {lab_pin.sym} 5820 -870 0 1 {name=l17 lab=tm2}
 C {lab_pin.sym} 5820 -840 0 1 {name=l18 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -710 0 0 {name=MR3 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -680 0 1 {name=l19 lab=tm4}
-C {lab_pin.sym} 5780 -710 0 0 {name=l20 lab=VBP}
+C {lab_pin.sym} 5780 -710 0 0 {name=l20 lab=VBR}
 C {lab_pin.sym} 5820 -740 0 1 {name=l21 lab=tm3}
 C {lab_pin.sym} 5820 -710 0 1 {name=l22 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -580 0 0 {name=MR4 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -550 0 1 {name=l23 lab=tm5}
-C {lab_pin.sym} 5780 -580 0 0 {name=l24 lab=VBP}
+C {lab_pin.sym} 5780 -580 0 0 {name=l24 lab=VBR}
 C {lab_pin.sym} 5820 -610 0 1 {name=l25 lab=tm4}
 C {lab_pin.sym} 5820 -580 0 1 {name=l26 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -450 0 0 {name=MR5 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -420 0 1 {name=l27 lab=tc}
-C {lab_pin.sym} 5780 -450 0 0 {name=l28 lab=VBP}
+C {lab_pin.sym} 5780 -450 0 0 {name=l28 lab=VBR}
 C {lab_pin.sym} 5820 -480 0 1 {name=l29 lab=tm5}
 C {lab_pin.sym} 5820 -450 0 1 {name=l30 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -1100 0 0 {name=CT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 20 120 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MSAr W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l61 lab=sa_r}
-C {lab_pin.sym} 380 0 0 0 {name=l62 lab=VBP}
+C {lab_pin.sym} 380 0 0 0 {name=l62 lab=VBR}
 C {lab_pin.sym} 420 -30 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l64 lab=VDD}
 T {unit starves the pull-up} 490 -10 0 0 0.2 0.2 {}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 420 280 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MSBr W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l73 lab=sb_r}
-C {lab_pin.sym} 780 0 0 0 {name=l74 lab=VBP}
+C {lab_pin.sym} 780 0 0 0 {name=l74 lab=VBR}
 C {lab_pin.sym} 820 -30 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 130 0 0 {name=MPBr W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 3220 150 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 3220 120 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MSAt4 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 30 0 1 {name=l117 lab=sa_t4}
-C {lab_pin.sym} 3580 0 0 0 {name=l118 lab=VBP}
+C {lab_pin.sym} 3580 0 0 0 {name=l118 lab=VBR}
 C {lab_pin.sym} 3620 -30 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 3620 0 0 1 {name=l120 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 130 0 0 {name=MPAt4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 3620 280 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 3620 250 0 1 {name=l128 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 0 0 0 {name=MSBt4 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4020 30 0 1 {name=l129 lab=sb_t4}
-C {lab_pin.sym} 3980 0 0 0 {name=l130 lab=VBP}
+C {lab_pin.sym} 3980 0 0 0 {name=l130 lab=VBR}
 C {lab_pin.sym} 4020 -30 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 4020 0 0 1 {name=l132 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 130 0 0 {name=MPBt4 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 6420 150 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 6420 120 0 1 {name=l172 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6800 0 0 0 {name=MSAt3 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6820 30 0 1 {name=l173 lab=sa_t3}
-C {lab_pin.sym} 6780 0 0 0 {name=l174 lab=VBP}
+C {lab_pin.sym} 6780 0 0 0 {name=l174 lab=VBR}
 C {lab_pin.sym} 6820 -30 0 1 {name=l175 lab=VDD}
 C {lab_pin.sym} 6820 0 0 1 {name=l176 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 6800 130 0 0 {name=MPAt3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 6820 280 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 6820 250 0 1 {name=l184 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 0 0 0 {name=MSBt3 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7220 30 0 1 {name=l185 lab=sb_t3}
-C {lab_pin.sym} 7180 0 0 0 {name=l186 lab=VBP}
+C {lab_pin.sym} 7180 0 0 0 {name=l186 lab=VBR}
 C {lab_pin.sym} 7220 -30 0 1 {name=l187 lab=VDD}
 C {lab_pin.sym} 7220 0 0 1 {name=l188 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 7200 130 0 0 {name=MPBt3 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 9620 150 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 9620 120 0 1 {name=l228 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 0 0 0 {name=MSAt2 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 10020 30 0 1 {name=l229 lab=sa_t2}
-C {lab_pin.sym} 9980 0 0 0 {name=l230 lab=VBP}
+C {lab_pin.sym} 9980 0 0 0 {name=l230 lab=VBR}
 C {lab_pin.sym} 10020 -30 0 1 {name=l231 lab=VDD}
 C {lab_pin.sym} 10020 0 0 1 {name=l232 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 10000 130 0 0 {name=MPAt2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 10020 280 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 10020 250 0 1 {name=l240 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 10400 0 0 0 {name=MSBt2 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 10420 30 0 1 {name=l241 lab=sb_t2}
-C {lab_pin.sym} 10380 0 0 0 {name=l242 lab=VBP}
+C {lab_pin.sym} 10380 0 0 0 {name=l242 lab=VBR}
 C {lab_pin.sym} 10420 -30 0 1 {name=l243 lab=VDD}
 C {lab_pin.sym} 10420 0 0 1 {name=l244 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 10400 130 0 0 {name=MPBt2 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -376,7 +376,7 @@ C {lab_pin.sym} 12820 150 0 1 {name=l283 lab=VSS}
 C {lab_pin.sym} 12820 120 0 1 {name=l284 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 13200 0 0 0 {name=MSAt1 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 13220 30 0 1 {name=l285 lab=sa_t1}
-C {lab_pin.sym} 13180 0 0 0 {name=l286 lab=VBP}
+C {lab_pin.sym} 13180 0 0 0 {name=l286 lab=VBR}
 C {lab_pin.sym} 13220 -30 0 1 {name=l287 lab=VDD}
 C {lab_pin.sym} 13220 0 0 1 {name=l288 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 13200 130 0 0 {name=MPAt1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 13220 280 0 1 {name=l295 lab=VSS}
 C {lab_pin.sym} 13220 250 0 1 {name=l296 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 13600 0 0 0 {name=MSBt1 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 13620 30 0 1 {name=l297 lab=sb_t1}
-C {lab_pin.sym} 13580 0 0 0 {name=l298 lab=VBP}
+C {lab_pin.sym} 13580 0 0 0 {name=l298 lab=VBR}
 C {lab_pin.sym} 13620 -30 0 1 {name=l299 lab=VDD}
 C {lab_pin.sym} 13620 0 0 1 {name=l300 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 13600 130 0 0 {name=MPBt1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 16020 150 0 1 {name=l339 lab=VSS}
 C {lab_pin.sym} 16020 120 0 1 {name=l340 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 16400 0 0 0 {name=MSAt0 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 16420 30 0 1 {name=l341 lab=sa_t0}
-C {lab_pin.sym} 16380 0 0 0 {name=l342 lab=VBP}
+C {lab_pin.sym} 16380 0 0 0 {name=l342 lab=VBR}
 C {lab_pin.sym} 16420 -30 0 1 {name=l343 lab=VDD}
 C {lab_pin.sym} 16420 0 0 1 {name=l344 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 16400 130 0 0 {name=MPAt0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -462,7 +462,7 @@ C {lab_pin.sym} 16420 280 0 1 {name=l351 lab=VSS}
 C {lab_pin.sym} 16420 250 0 1 {name=l352 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 16800 0 0 0 {name=MSBt0 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 16820 30 0 1 {name=l353 lab=sb_t0}
-C {lab_pin.sym} 16780 0 0 0 {name=l354 lab=VBP}
+C {lab_pin.sym} 16780 0 0 0 {name=l354 lab=VBR}
 C {lab_pin.sym} 16820 -30 0 1 {name=l355 lab=VDD}
 C {lab_pin.sym} 16820 0 0 1 {name=l356 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 16800 130 0 0 {name=MPBt0 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -6,7 +6,7 @@
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
-xbias vdd vss vbp rdy hohta_bias
+xbias vdd vss vbp vbr rdy hohta_bias
 crdy rdy vss 10f
 
 * thirty unit gates on vbp, the first one measured through vmon

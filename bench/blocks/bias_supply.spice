@@ -6,7 +6,7 @@
 
 * 1.8 V held for 50 us, then down to 0.5 V at 5 mV/us
 vdd vdd 0 pwl(0 0 10u 1.8 60u 1.8 320u 0.5)
-xbias vdd 0 vbp rdy hohta_bias
+xbias vdd 0 vbp vbr rdy hohta_bias
 xsense vdd 0 vbp vbe hohta_sense
 crdy rdy 0 25f
 

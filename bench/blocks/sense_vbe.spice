@@ -6,7 +6,7 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vdd vss vbp rdy hohta_bias
+xbias vdd vss vbp vbr rdy hohta_bias
 xsense vdd vss vbp vbe hohta_sense
 crdy rdy vss 10f
 
