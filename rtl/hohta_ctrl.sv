@@ -10,7 +10,10 @@ module hohta_ctrl (
   output logic        irq,
   input  logic        alarm,      // ALARM of the macro, asynchronous
   output logic [4:0]  trim,       // to TRIM[4:0]
-  output logic        range_sel   // to RANGE
+  output logic        range_sel,  // to RANGE
+  output logic        test,       // to TEST
+  output logic        alarm_wake, // to the power manager, asynchronous
+  output logic        clk_req     // to the power manager: keep the bus clock
 );
 
   localparam logic [3:0] ADDR_CTRL   = 4'h0;
@@ -21,27 +24,36 @@ module hohta_ctrl (
   localparam int CTRL_RANGE  = 0;
   localparam int CTRL_IE     = 1;
   localparam int CTRL_START  = 2;
+  localparam int CTRL_TEST   = 3;
 
   localparam int STATUS_ALARM = 0;
   localparam int STATUS_FLAG  = 1;
   localparam int STATUS_BUSY  = 2;
   localparam int STATUS_DONE  = 3;
   localparam int STATUS_FAIL  = 4;
+  localparam int STATUS_TEST_DONE    = 5;
+  localparam int STATUS_TEST_FAIL    = 6;
+  localparam int STATUS_TEST_NOT_RUN = 7;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
     RELEASE,
     CHECK,
-    STEP
+    STEP,
+    TEST_HIGH,
+    TEST_WAIT,
+    TEST_DECIDE
   } search_state_t;
 
   logic          reset_n;
   logic          write_ctrl, write_trim, write_status, write_settle, read;
-  logic          start;
+  logic          start, start_test;
   logic          alarm_meta, alarm_sync;
   logic          flag, irq_enable;
   logic          range_keep;
   logic          done, fail;
+  logic          test_done, test_fail, test_not_run;
+  logic          testing;
   logic [7:0]    settle;
   logic [13:0]   dwell;
   logic          dwell_end;
@@ -57,9 +69,15 @@ module hohta_ctrl (
   assign write_settle = bus_sel & bus_write & (bus_addr == ADDR_SETTLE);
   assign read         = bus_sel & ~bus_write;
 
-  assign busy      = (state != IDLE);
-  assign start     = write_ctrl & bus_wdata[CTRL_START] & ~busy;
-  assign dwell_end = busy & (dwell == '0);
+  assign start      = write_ctrl & bus_wdata[CTRL_START] & ~busy;
+  assign start_test = write_ctrl & bus_wdata[CTRL_TEST] & ~bus_wdata[CTRL_START] & ~busy;
+  assign dwell_end  = busy & (dwell == '0);
+  assign testing    = (state == TEST_HIGH) | (state == TEST_WAIT) | (state == TEST_DECIDE);
+  assign clk_req    = busy;
+
+  // the wake-up needs no clock: one gate on the asynchronous alarm, masked
+  // by the registered busy flag while a search or self-test trips it on purpose
+  assign alarm_wake = alarm & ~busy;
 
   // alarm synchroniser and sticky flag
   always_ff @(posedge clk or negedge reset_n) begin
@@ -75,7 +93,7 @@ module hohta_ctrl (
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
       flag <= 1'b0;
-    else if (alarm_sync)
+    else if (alarm_sync && !testing)
       flag <= 1'b1;
     else if (write_status && bus_wdata[STATUS_FLAG])
       flag <= 1'b0;
@@ -108,6 +126,9 @@ module hohta_ctrl (
         trim       <= 5'd0;
         range_sel  <= 1'b1;
         range_keep <= bus_wdata[CTRL_RANGE];
+      end else if (start_test) begin
+        range_sel  <= bus_wdata[CTRL_RANGE];
+        range_keep <= bus_wdata[CTRL_RANGE];
       end else if (busy) begin
         if (write_ctrl)
           range_keep <= bus_wdata[CTRL_RANGE];
@@ -118,7 +139,8 @@ module hohta_ctrl (
             STEP:    if (!alarm_sync && trim != 5'd31) trim <= trim + 5'd1;
             default: ;
           endcase
-          if ((state == CHECK && alarm_sync) || (state == STEP && (alarm_sync || trim == 5'd31)))
+          if ((state == CHECK && alarm_sync) || (state == STEP && (alarm_sync || trim == 5'd31))
+              || state == TEST_DECIDE)
             range_sel <= range_keep;
         end
       end else begin
@@ -130,19 +152,37 @@ module hohta_ctrl (
     end
   end
 
-  // trim search
+  // trim search and self-test
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state <= IDLE;
-      dwell <= '0;
-      done  <= 1'b0;
-      fail  <= 1'b0;
+      state        <= IDLE;
+      busy         <= 1'b0;
+      dwell        <= '0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      test         <= 1'b0;
+      test_done    <= 1'b0;
+      test_fail    <= 1'b0;
+      test_not_run <= 1'b0;
     end else if (start) begin
       // a settle of 0 wraps round to 256 units
       state <= RELEASE;
+      busy  <= 1'b1;
       dwell <= {settle, 6'd0} - 14'd1;
       done  <= 1'b0;
       fail  <= 1'b0;
+    end else if (start_test) begin
+      // an alarm already high has shown its path, and the re-decision after
+      // the test would release it early inside its band
+      test_done    <= 1'b0;
+      test_fail    <= 1'b0;
+      test_not_run <= alarm_sync;
+      if (!alarm_sync) begin
+        state <= TEST_HIGH;
+        busy  <= 1'b1;
+        test  <= 1'b1;
+        dwell <= {settle, 6'd0} - 14'd1;
+      end
     end else if (busy) begin
       if (!dwell_end) begin
         dwell <= dwell - 14'd1;
@@ -154,6 +194,7 @@ module hohta_ctrl (
           CHECK:
             if (alarm_sync) begin
               state <= IDLE;
+              busy  <= 1'b0;
               fail  <= 1'b1;
             end else begin
               state <= STEP;
@@ -161,13 +202,33 @@ module hohta_ctrl (
           STEP:
             if (alarm_sync) begin
               state <= IDLE;
+              busy  <= 1'b0;
               done  <= 1'b1;
             end else if (trim == 5'd31) begin
               state <= IDLE;
+              busy  <= 1'b0;
               fail  <= 1'b1;
             end
-          default:
+          TEST_HIGH: begin
+            state <= TEST_WAIT;
+            test  <= 1'b0;
+            if (!alarm_sync)
+              test_fail <= 1'b1;
+          end
+          TEST_WAIT:
+            state <= TEST_DECIDE;
+          TEST_DECIDE: begin
+            state     <= IDLE;
+            busy      <= 1'b0;
+            test_done <= 1'b1;
+            if (alarm_sync)
+              test_fail <= 1'b1;
+          end
+          default: begin
             state <= IDLE;
+            busy  <= 1'b0;
+            test  <= 1'b0;
+          end
         endcase
       end
     end
@@ -189,6 +250,9 @@ module hohta_ctrl (
         read_data[STATUS_BUSY]  = busy;
         read_data[STATUS_DONE]  = done;
         read_data[STATUS_FAIL]  = fail;
+        read_data[STATUS_TEST_DONE]    = test_done;
+        read_data[STATUS_TEST_FAIL]    = test_fail;
+        read_data[STATUS_TEST_NOT_RUN] = test_not_run;
       end
       ADDR_SETTLE:
         read_data[7:0] = settle;

@@ -10,16 +10,21 @@ module hohta_tb;
   localparam logic [31:0] RANGE_BIT = 32'h1;
   localparam logic [31:0] IE_BIT    = 32'h2;
   localparam logic [31:0] START_BIT = 32'h4;
+  localparam logic [31:0] TEST_BIT  = 32'h8;
 
   localparam logic [31:0] ALARM_BIT = 32'h01;
   localparam logic [31:0] FLAG_BIT  = 32'h02;
   localparam logic [31:0] BUSY_BIT  = 32'h04;
   localparam logic [31:0] DONE_BIT  = 32'h08;
   localparam logic [31:0] FAIL_BIT  = 32'h10;
+  localparam logic [31:0] TEST_DONE_BIT    = 32'h20;
+  localparam logic [31:0] TEST_FAIL_BIT    = 32'h40;
+  localparam logic [31:0] TEST_NOT_RUN_BIT = 32'h80;
+  localparam logic [31:0] TEST_BITS = TEST_DONE_BIT | TEST_FAIL_BIT | TEST_NOT_RUN_BIT;
 
   localparam real CLOCK_NS = 20.0;
   localparam real DWELL_NS = 32 * 64 * CLOCK_NS;
-  localparam real STEP_C   = 0.9;
+  localparam real STEP_C   = 0.91;
   localparam real SETTLED_US = 20.0;
 
   logic        clk = 1'b0;
@@ -34,11 +39,18 @@ module hohta_tb;
   logic        alarm;
   logic [4:0]  trim;
   logic        range_sel;
+  logic        test;
+  logic        alarm_wake;
+  logic        clk_req;
 
   real vdd = 0.0;
   real vref = 0.0;
   real die = 85.0;
   real shift = 0.0;
+  logic diode_open = 1'b0;
+  bit  clock_running = 1'b1;
+  real request_rise = 0.0;
+  real request_length = -1.0;
 
   int  failures = 0;
   bit  watching = 1'b0;
@@ -47,7 +59,7 @@ module hohta_tb;
   bit  hold_alarm = 1'b0;
   real written_at;
 
-  always #(CLOCK_NS / 2) clk = ~clk;
+  always #(CLOCK_NS / 2) clk = clock_running ? ~clk : clk;
 
   hohta_ctrl ctrl (
     .clk       (clk),
@@ -61,7 +73,10 @@ module hohta_tb;
     .irq       (irq),
     .alarm     (alarm),
     .trim      (trim),
-    .range_sel (range_sel)
+    .range_sel (range_sel),
+    .test      (test),
+    .alarm_wake(alarm_wake),
+    .clk_req   (clk_req)
   );
 
   hohta macro (
@@ -70,9 +85,11 @@ module hohta_tb;
     .VREF        (vref),
     .TRIM        (trim),
     .RANGE       (range_sel),
+    .TEST        (test),
     .ALARM       (alarm),
     .temperature (die),
-    .trip_shift  (shift)
+    .trip_shift  (shift),
+    .diode_open  (diode_open)
   );
 
   task automatic check(input bit ok, input string why);
@@ -87,10 +104,10 @@ module hohta_tb;
   // some concatenations
   always @(negedge clk) begin
     if (watching) begin
-      if ((^{bus_rdata, irq, trim, range_sel, alarm}) === 1'bx) begin
+      if ((^{bus_rdata, irq, trim, range_sel, test, alarm_wake, clk_req, alarm}) === 1'bx) begin
         if (!unknown_seen)
-          check(1'b0, $sformatf("unknown output: rdata %h irq %b trim %b range %b alarm %b",
-                                bus_rdata, irq, trim, range_sel, alarm));
+          check(1'b0, $sformatf("unknown output: rdata %h irq %b trim %b range %b test %b wake %b clk_req %b alarm %b",
+                                bus_rdata, irq, trim, range_sel, test, alarm_wake, clk_req, alarm));
         unknown_seen = 1'b1;
       end else begin
         unknown_seen = 1'b0;
@@ -115,6 +132,28 @@ module hohta_tb;
   always @(negedge alarm)
     if (hold_alarm)
       check(1'b0, "alarm dropped across a system reset");
+
+  // the wake-up is the alarm, masked exactly while a sequence keeps the clock
+  always @(alarm or clk_req or alarm_wake) begin
+    #0.001;
+    if (watching)
+      check(alarm_wake === (alarm & ~clk_req),
+            $sformatf("alarm_wake %b with alarm %b and clk_req %b", alarm_wake, alarm, clk_req));
+  end
+
+  always @(posedge clk_req)
+    request_rise = $realtime;
+
+  always @(negedge clk_req)
+    if (watching)
+      request_length = $realtime - request_rise;
+
+  task automatic expect_request(input real dwells, input string what);
+    check(request_length > dwells * DWELL_NS - 1.0 && request_length < dwells * DWELL_NS + 1.0,
+          $sformatf("%s: clk_req high for %0.3f us, expected %0.3f us",
+                    what, request_length / 1000.0, dwells * DWELL_NS / 1000.0));
+    request_length = -1.0;
+  endtask
 
   task automatic write_reg(input logic [3:0] addr, input logic [31:0] data);
     @(negedge clk);
@@ -194,6 +233,7 @@ module hohta_tb;
 
     write_reg(CTRL, START_BIT | (keep_range ? RANGE_BIT : 32'h0));
     start = written_at;
+    check(clk_req && request_rise == start, {part, ": clk_req not raised with the search"});
 
     for (int k = 0; k < dwells; k++) begin
       #(start + (k + 0.5) * DWELL_NS - $realtime);
@@ -214,9 +254,48 @@ module hohta_tb;
     check(trim == final_code, $sformatf("%s: search left code %0d, expected %0d", part, trim, final_code));
     expect_reg(TRIM, 32'h1F, final_code, {part, ": trim register after the search"});
     check(range_sel == keep_range, $sformatf("%s: range %b after the search", part, range_sel));
+    expect_request(dwells, part);
     expect_reg(CTRL, RANGE_BIT, keep_range ? RANGE_BIT : 32'h0, {part, ": control range after the search"});
     if (code != 32 && !keep_range)
       check(alarm, {part, ": alarm low at the code found"});
+  endtask
+
+  // one self-test from a settled part: TEST for one dwell, then two dwells
+  // of re-decision; refused parts must not raise TEST at all
+  task automatic self_test(input string part, input logic [31:0] expected);
+    logic [31:0] status;
+    real         start;
+    bit          runs;
+
+    runs = expected != TEST_NOT_RUN_BIT;
+    write_reg(CTRL, TEST_BIT | IE_BIT);
+    start = written_at;
+    if (!runs) begin
+      repeat (4) @(negedge clk);
+      check(!test && !clk_req, {part, ": a refused self-test raised TEST or clk_req"});
+      read_reg(STATUS, status);
+      check((status & (TEST_BITS | BUSY_BIT)) === TEST_NOT_RUN_BIT,
+            $sformatf("%s: status %h after a refused self-test", part, status));
+      return;
+    end
+
+    check(clk_req && request_rise == start, {part, ": clk_req not raised with the self-test"});
+    #(start + 0.5 * DWELL_NS - $realtime);
+    check(test, {part, ": TEST low in the first dwell"});
+    check(alarm == !diode_open, $sformatf("%s: alarm %b during the self-test", part, alarm));
+    check(!alarm_wake, {part, ": alarm_wake during the self-test"});
+    read_reg(STATUS, status);
+    check((status & (BUSY_BIT | FLAG_BIT)) === BUSY_BIT,
+          $sformatf("%s: status %h during the self-test", part, status));
+    check(!irq, {part, ": interrupt during the self-test"});
+    #(start + 1.5 * DWELL_NS - $realtime);
+    check(!test, {part, ": TEST high in the second dwell"});
+    #(start + 3.5 * DWELL_NS - $realtime);
+    read_reg(STATUS, status);
+    check((status & (TEST_BITS | BUSY_BIT | FLAG_BIT)) === expected,
+          $sformatf("%s: status %h after the self-test, expected %h", part, status, expected));
+    check(!irq, {part, ": interrupt after the self-test"});
+    expect_request(3.0, part);
   endtask
 
   initial begin
@@ -243,7 +322,7 @@ module hohta_tb;
     wait_us(SETTLED_US);
     check(alarm, "alarm low at code 16 on a part tripping at 75 C");
 
-    check(set_point(4, shift) > die && set_point(4, shift) - 6.3 < die, "code 4 does not hold the die inside its band");
+    check(set_point(4, shift) > die && set_point(4, shift) - 6.35 < die, "code 4 does not hold the die inside its band");
     write_reg(TRIM, 32'd4);
     wait_us(SETTLED_US);
     check(!alarm, "alarm stays high after loading a code whose band holds the die");
@@ -351,6 +430,48 @@ module hohta_tb;
     check(!irq, "interrupt with the enable cleared");
     die = 70.0;
     wait_us(SETTLED_US);
+    write_reg(STATUS, FLAG_BIT);
+
+    // self-test of a good part, of a part with an open diode, and refused
+    // with the alarm high, outside and inside its band
+    die = 70.0;
+    write_reg(TRIM, 32'd16);
+    write_reg(CTRL, 32'h0);
+    wait_us(SETTLED_US);
+    check(!alarm, "alarm high at 70 C before the self-test");
+    self_test("good part at 70 C", TEST_DONE_BIT);
+    check(!alarm, "alarm high after the self-test at 70 C");
+    diode_open = 1'b1;
+    self_test("part with an open diode", TEST_DONE_BIT | TEST_FAIL_BIT);
+    diode_open = 1'b0;
+    die = 90.0;
+    wait_us(SETTLED_US);
+    check(alarm, "alarm low at 90 C");
+    write_reg(STATUS, FLAG_BIT);
+    self_test("part in alarm at 90 C", TEST_NOT_RUN_BIT);
+    die = 82.0;
+    wait_us(SETTLED_US);
+    check(alarm, "alarm released at 82 C, inside its band");
+    self_test("part in alarm at 82 C, inside its band", TEST_NOT_RUN_BIT);
+    wait_us(100.0);
+    check(alarm, "alarm released inside its band after a refused self-test");
+    self_test("a second refused request", TEST_NOT_RUN_BIT);
+    write_reg(CTRL, 32'h0);
+    write_reg(STATUS, FLAG_BIT);
+
+    // the wake-up follows the alarm with the bus clock stopped
+    die = 70.0;
+    wait_us(SETTLED_US);
+    @(negedge clk);
+    clock_running = 1'b0;
+    check(!alarm_wake, "alarm_wake high at 70 C");
+    die = 90.0;
+    wait_us(SETTLED_US);
+    check(alarm && alarm_wake, "alarm_wake missing at 90 C with the clock stopped");
+    die = 70.0;
+    wait_us(SETTLED_US);
+    check(!alarm && !alarm_wake, "alarm_wake high at 70 C with the clock stopped");
+    clock_running = 1'b1;
     write_reg(STATUS, FLAG_BIT);
 
     // searches at 85 C

@@ -1,13 +1,17 @@
 `timescale 1ns/1ps
 
+// diode, step and hysteresis from the model bench's fit of hohta_sense on
+// hohta_bias at tt and 1.8 V: VBE is 0.5673 V at 85 C and 0.4891 V at 125 C,
+// the slope is the chord between them, a code is one 1.765 mV unit of the
+// string and the hysteresis seven of them
 module hohta #(
   parameter real THRESHOLD_85  = 85.0,
   parameter real THRESHOLD_125 = 125.0,
-  parameter real STEP          = 0.9,     // C per code
-  parameter real HYSTERESIS    = 6.3,     // C
+  parameter real STEP          = 0.91,     // C per code
+  parameter real HYSTERESIS    = 6.35,     // C
   parameter real VREF_NOMINAL  = 1.2,
-  parameter real VBE_85        = 0.64,    // diode voltage at 85 C
-  parameter real VBE_SLOPE     = 1.85e-3, // V per C
+  parameter real VBE_85        = 0.5673,   // diode voltage at 85 C
+  parameter real VBE_SLOPE     = 1.955e-3, // V per C
   parameter real SUPPLY_CHECK  = 1.4,     // V
   parameter real READY_DELAY   = 25000.0, // ns
   parameter real REARM_WINDOW  = 10000.0, // ns
@@ -19,9 +23,11 @@ module hohta #(
   input  real       VREF,
   input  wire [4:0] TRIM,
   input  wire       RANGE,
+  input  wire       TEST,
   output wire       ALARM,
   input  real       temperature, // die, C
-  input  real       trip_shift   // part offset of both trip points, C
+  input  real       trip_shift,  // part offset of both trip points, C
+  input  wire       diode_open   // a part whose sense diode is open: VBE sits above every tap
 );
 
   reg  ready    = 1'b0;
@@ -45,8 +51,8 @@ module hohta #(
     end
   endfunction
 
-  // re-arm on every select edge
-  always @(TRIM or RANGE)
+  // re-arm on every select edge, TEST's included
+  always @(TRIM or RANGE or TEST)
     armed_at = $realtime + REARM_WINDOW;
 
   // comparator, rdy and hysteresis, evaluated every tick
@@ -66,11 +72,15 @@ module hohta #(
         ready = 1'b1;
       end
 
-      select_known = (^{TRIM, RANGE}) !== 1'bx;
-      armed = $realtime >= armed_at;
+      select_known = (^{TRIM, RANGE, TEST, diode_open}) !== 1'bx;
+      armed = !TEST && $realtime >= armed_at;
 
-      if (!select_known) begin
+      // the test tap lies above VBE at any die temperature, and an open
+      // diode lies above every tap
+      if (!select_known || diode_open) begin
         target = 1'b0;
+      end else if (TEST) begin
+        target = 1'b1;
       end else begin
         set = set_point(TRIM, RANGE);
         clear = set - HYSTERESIS;
