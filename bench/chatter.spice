@@ -20,6 +20,7 @@ vtrim3 trim3_src 0 0
 vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
+vtest test_src 0 0
 
 * marks the ramp for the edge count
 vwindow window 0 pwl(0 0 100u 0 100.01u 1 1.1m 1 1.10001m 0)

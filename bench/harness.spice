@@ -1,5 +1,5 @@
 * hohta with the source impedances and the load of every bench
-* the deck drives vdd, vref_src, range_src and trim4_src .. trim0_src
+* the deck drives vdd, vref_src, range_src, trim4_src .. trim0_src and test_src
 
 rref vref_src vref 1k
 rrange range_src range 1k
@@ -8,8 +8,9 @@ rtrim3 trim3_src trim3 1k
 rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
+rtest test_src test 1k
 
-xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 range alarm hohta
+xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 range test alarm hohta
 
 * trapezoidal integration rings on the re-arm timer node and opens false windows
 .options method=gear

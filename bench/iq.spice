@@ -18,6 +18,7 @@ vtrim3 trim3_src 0 0
 vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
+vtest test_src 0 0
 
 * settled window for the average
 vwindow window 0 pwl(0 0 150u 0 150.01u 1 199.99u 1 200u 0)

@@ -271,6 +271,42 @@ def windows(t, arm, inputs, vdd):
     return lengths
 
 
+def self_test(t, alarm, test, vdd):
+    """ALARM through one self-test: its rise after TEST rises, its fall after
+    TEST falls, how long it is low at the end of the record, and how many edges
+    it makes besides that rise and fall.
+
+    ALARM must be low when TEST rises and high when it falls. The edge count
+    covers the whole record, start-up included.
+    """
+    test_edges = logic_edges(t, test, vdd)
+    if [direction for _, direction in test_edges] != [1, -1]:
+        raise MeasureError("TEST does not rise once and then fall once")
+    (raised, _), (lowered, _) = test_edges
+    rise = delay(t, alarm, vdd, raised, rising=True)
+    fall = delay(t, alarm, vdd, lowered, rising=False)
+    edges = logic_edges(t, alarm, vdd)
+    if state_at(t, alarm, vdd, t[-1]) == "low":
+        low = t[-1] - edges[-1][0]
+    else:
+        low = 0.0
+    return rise, fall, low, len(edges) - 2
+
+
+def window_after_test(t, arm, test, vdd):
+    """Re-arm window after TEST falls, and ARM's rises while TEST is high."""
+    test_edges = logic_edges(t, test, vdd)
+    if [direction for _, direction in test_edges] != [1, -1]:
+        raise MeasureError("TEST does not rise once and then fall once")
+    (raised, _), (lowered, _) = test_edges
+    rises = [where for where, direction in logic_edges(t, arm, vdd) if direction > 0]
+    held = sum(1 for where in rises if raised < where <= lowered)
+    later = [where for where in rises if where > lowered]
+    if not later:
+        raise MeasureError("ARM never rises after TEST falls")
+    return later[0] - lowered, held
+
+
 def applied_code(bits, vdd):
     """Trim code from the five bit voltages, TRIM[4] first."""
     code = 0
@@ -371,11 +407,12 @@ def figures_chatter(folder, vdd, threshold):
 @each_threshold
 def figures_supply(folder, vdd, threshold):
     figures = {}
-    for case, state in (("set", "low"), ("clear", "high")):
-        wave = read_table(folder / f"supply_{case}_{threshold}", ["time", "v(alarm)", "v(window)"])
-        start, stop = window(wave["time"], wave["v(window)"])
-        figures[f"{case}{threshold}_edges"] = edges_in_window(
-            wave["time"], wave["v(alarm)"], vdd, start, stop, state)
+    for margin, suffix in (("supply", ""), ("supply_inner", "_inner")):
+        for case, state in (("set", "low"), ("clear", "high")):
+            wave = read_table(folder / f"{case}_{margin}_{threshold}", ["time", "v(alarm)", "v(window)"])
+            start, stop = window(wave["time"], wave["v(window)"])
+            figures[f"{case}{threshold}{suffix}_edges"] = edges_in_window(
+                wave["time"], wave["v(alarm)"], vdd, start, stop, state)
     return figures
 
 
@@ -472,6 +509,35 @@ def figures_range(folder, vdd):
     return figures, errors
 
 
+@each_threshold
+def figures_selftest(folder, vdd, threshold):
+    names = ["time", "v(alarm)", "v(test_src)", "v(xdut.arm)", "v(xdut.xcomp.cs)", "v(vdd)"]
+    extra, held, windows_us = 0, 0, []
+    figures = {}
+    for case in ("cold", "below", "near"):
+        wave = read_table(folder / f"selftest_{case}_{threshold}", names)
+        t, test = wave["time"], wave["v(test_src)"]
+        rise, fall, low, others = self_test(t, wave["v(alarm)"], test, vdd)
+        length, rises = window_after_test(t, wave["v(xdut.arm)"], test, vdd)
+        extra += others
+        held += rises
+        windows_us.append(1e6 * length)
+        if case == "cold":
+            figures[f"rise{threshold}_us"] = 1e6 * rise
+            start, stop = window(t, test > vdd / 2)
+            inside = (t >= start) & (t <= stop)
+            figures[f"headroom{threshold}_v"] = float(np.min(
+                wave["v(vdd)"][inside] - wave["v(xdut.xcomp.cs)"][inside]))
+        elif case == "below":
+            figures[f"fall{threshold}_us"] = 1e6 * fall
+        else:
+            figures[f"low{threshold}_us"] = 1e6 * low
+    figures[f"extra{threshold}_edges"] = extra
+    figures[f"arm{threshold}_rises"] = held
+    figures[f"window{threshold}_us"] = min(windows_us)
+    return figures
+
+
 def figures_window(folder, vdd):
     names = ["v(trim0_src)", "v(trim1_src)", "v(trim2_src)", "v(trim3_src)", "v(trim4_src)",
              "v(range_src)"]
@@ -482,6 +548,7 @@ def figures_window(folder, vdd):
 
 BENCHES = {
     "window": figures_window,
+    "selftest": figures_selftest,
     "dip": figures_dip,
     "range": figures_range,
     "rearm": figures_rearm,

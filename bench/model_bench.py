@@ -128,7 +128,8 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xtaps vdd vss vref trim4 trim3 trim2 trim1 trim0 range vset vclr hohta_taps"""
+vtest test 0 0
+xtaps vdd vss vref trim4 trim3 trim2 trim1 trim0 range test vset vclr hohta_taps"""
     else:
         taps = f"""vset vset_src 0 {{vtap}}
 rset vset_src vset {TAP_SOURCE}

@@ -19,6 +19,7 @@ vtrim3 trim3_src 0 0
 vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
+vtest test_src 0 0
 
 * current drawn from the diode node, stepped with a 10 ns edge
 iinject xdut.vbe 0 dc {itest} pwl(0 {itest} 60u {itest} 60.01u {istep})

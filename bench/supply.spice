@@ -1,4 +1,4 @@
-hohta supply steps: VDD stepped between 1.62 and 1.98 V on a die 1 C inside either trip point, both ranges
+hohta supply steps: VDD stepped between 1.62 and 1.98 V on a die 1 C and 0.5 C inside either trip point, both ranges
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_bias.spice
 .include build/netlist/hohta_sense.spice
@@ -29,6 +29,7 @@ vtrim3 trim3_src 0 0
 vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
+vtest test_src 0 0
 
 * marks the steps for the edge count
 vwindow window 0 pwl(0 0 99u 0 99.01u 1 400u 1)
@@ -82,35 +83,44 @@ foreach threshold 85 125
   set clearpoint = "$&value"
   echo "supply $threshold: set point $setpoint C, clear point $clearpoint C"
 
-  * die 1 C under the set point, released first
-  let value = $setpoint - 1
-  set die = "$&value"
-  alterparam state=0
-  reset
-  option temp=$die
-  op
-  let value = (v(xdut.vbe) - 0.040) * v(vref_src) / v(xdut.vset)
-  set start = "$&value"
-  alterparam vstart = $start
-  reset
-  option temp=$die
-  tran 20n 400u 0 0.5u uic
-  wrdata supply_set_$threshold v(alarm) v(window)
+  * die 1 C and then 0.5 C inside each trip point
+  foreach margin 1 0.5
+    set name = "supply_$threshold"
+    if $margin = 0.5
+      set name = "supply_inner_$threshold"
+    end
 
-  * die 1 C over the clear point, in alarm first
-  let value = $clearpoint + 1
-  set die = "$&value"
-  alterparam vstart = 1.2
-  reset
-  option temp=$die
-  op
-  let value = (v(xdut.vbe) + 0.040) * v(vref_src) / v(xdut.vset)
-  set start = "$&value"
-  alterparam vstart = $start
-  reset
-  option temp=$die
-  tran 20n 400u 0 0.5u uic
-  wrdata supply_clear_$threshold v(alarm) v(window)
+    * under the set point, released first
+    let value = $setpoint - $margin
+    set die = "$&value"
+    alterparam vstart = 1.2
+    alterparam state=0
+    reset
+    option temp=$die
+    op
+    let value = (v(xdut.vbe) - 0.040) * v(vref_src) / v(xdut.vset)
+    set start = "$&value"
+    alterparam vstart = $start
+    reset
+    option temp=$die
+    tran 20n 400u 0 0.5u uic
+    wrdata set_$name v(alarm) v(window)
+
+    * over the clear point, in alarm first
+    let value = $clearpoint + $margin
+    set die = "$&value"
+    alterparam vstart = 1.2
+    reset
+    option temp=$die
+    op
+    let value = (v(xdut.vbe) + 0.040) * v(vref_src) / v(xdut.vset)
+    set start = "$&value"
+    alterparam vstart = $start
+    reset
+    option temp=$die
+    tran 20n 400u 0 0.5u uic
+    wrdata clear_$name v(alarm) v(window)
+  end
 end
 .endc
 .end

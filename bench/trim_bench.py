@@ -63,6 +63,7 @@ def bit_sources(steps, vdd):
         pwl = bit_pwl(steps, lambda step, b=bit: (step[1] >> b) & 1, vdd)
         lines.append(f"vtrim{bit} trim{bit}_src 0 pwl({pwl})")
     lines.append(f"vrange range_src 0 pwl({bit_pwl(steps, lambda step: step[2], vdd)})")
+    lines.append("vtest test_src 0 0")
     return "\n".join(lines)
 
 
@@ -133,6 +134,7 @@ wrdata {prefix}_{threshold} v(alarm)""")
 vdd vdd 0 {vdd}
 vref vref_src 0 1.2
 vrange range_src 0 {{range*{vdd}}}
+vtest test_src 0 0
 {bits}
 
 .control
@@ -156,6 +158,7 @@ def diode_deck(header, netlist, vdd):
 vdd vdd 0 {vdd}
 vref vref_src 0 1.2
 vrange range_src 0 0
+vtest test_src 0 0
 {bits}
 
 .control
@@ -197,8 +200,10 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 vrange range_src 0 0
 rrange range_src range 1k
+vtest test_src 0 0
+rtest test_src test 1k
 {bits}
-xtaps vdd 0 vref trim4 trim3 trim2 trim1 trim0 range vset vclr hohta_taps
+xtaps vdd 0 vref trim4 trim3 trim2 trim1 trim0 range test vset vclr hohta_taps
 
 .control
 {chr(10).join(lines)}

@@ -19,6 +19,7 @@ vtrim2 trim2_src 0 pwl(0 0 220u 0 220.001u {vdd} 270u {vdd} 270.001u 0)
 vtrim3 trim3_src 0 pwl(0 0 320u 0 320.001u {vdd} 370u {vdd} 370.001u 0)
 vtrim4 trim4_src 0 pwl(0 0 420u 0 420.001u {vdd} 470u {vdd} 470.001u 0)
 vrange range_src 0 pwl(0 0 520u 0 520.001u {vdd} 570u {vdd} 570.001u 0)
+vtest test_src 0 0
 
 .control
 set num_threads=1

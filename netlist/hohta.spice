@@ -1,12 +1,12 @@
 * hohta: over-temperature trip, the six leaves joined with estimated wire loads
 
-.subckt hohta VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE ALARM
+.subckt hohta VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE TEST ALARM
 
 xbias VDD VSS VBP VBR RDY hohta_bias
 xsense VDD VSS VBP VBE hohta_sense
-xtaps VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE VSET VCLR hohta_taps
+xtaps VDD VSS VREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RANGE TEST VSET VCLR hohta_taps
 xcomp VDD VSS VBP VBE VSET VCLR RDY ARM OUT hohta_comp
-xrearm VDD VSS VBR RANGE TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] ARM hohta_rearm
+xrearm VDD VSS VBR RANGE TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] TEST ARM hohta_rearm
 xschmitt VDD VSS OUT RDY ALARM hohta_schmitt
 
 * estimated wire loads, 0.1 fF/um of metal 2 over the block spacing
@@ -24,5 +24,6 @@ cwire_trim3 TRIM[3] VSS 20f
 cwire_trim2 TRIM[2] VSS 20f
 cwire_trim1 TRIM[1] VSS 20f
 cwire_trim0 TRIM[0] VSS 20f
+cwire_test TEST VSS 20f
 
 .ends hohta

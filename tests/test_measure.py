@@ -187,23 +187,37 @@ def supply_case(path, alarm_edges, start_high):
 
 def test_supply_figures_count_wrong_edges(tmp_path):
     for threshold in (85, 125):
-        supply_case(tmp_path / f"supply_set_{threshold}", [150e-6, 152e-6], start_high=False)
-        supply_case(tmp_path / f"supply_clear_{threshold}", [30e-6], start_high=False)
-    supply_case(tmp_path / "supply_clear_125", [], start_high=True)
-    supply_case(tmp_path / "supply_set_125", [50e-6, 60e-6, 260e-6], start_high=False)
+        for margin in ("supply", "supply_inner"):
+            supply_case(tmp_path / f"set_{margin}_{threshold}", [150e-6, 152e-6], start_high=False)
+            supply_case(tmp_path / f"clear_{margin}_{threshold}", [30e-6], start_high=False)
+    supply_case(tmp_path / "clear_supply_125", [], start_high=True)
+    supply_case(tmp_path / "set_supply_125", [50e-6, 60e-6, 260e-6], start_high=False)
+    supply_case(tmp_path / "set_supply_inner_85", [], start_high=False)
+    supply_case(tmp_path / "clear_supply_inner_85", [200e-6], start_high=True)
     figures, errors = measure.figures_supply(tmp_path, VDD)
     assert errors == []
     assert figures["set85_edges"] == 2 and figures["clear85_edges"] == 0
     assert figures["set125_edges"] == 1 and figures["clear125_edges"] == 0
+    assert figures["set85_inner_edges"] == 0 and figures["clear85_inner_edges"] == 1
+    assert figures["set125_inner_edges"] == 2 and figures["clear125_inner_edges"] == 0
 
 
 def test_supply_figures_fail_on_a_wrong_start(tmp_path):
-    for case in ("set", "clear"):
-        supply_case(tmp_path / f"supply_{case}_85", [30e-6], start_high=False)
+    for margin in ("supply", "supply_inner"):
+        for case in ("set", "clear"):
+            supply_case(tmp_path / f"{case}_{margin}_85", [30e-6], start_high=False)
     figures, errors = measure.figures_supply(tmp_path, VDD)
     assert figures == {}
     assert any("high when the window opens" in error for error in errors)
     assert any("125 C" in error and "missing" in error for error in errors)
+
+
+def test_supply_figures_fail_without_the_inner_cases(tmp_path):
+    for case, start_high in (("set", False), ("clear", True)):
+        supply_case(tmp_path / f"{case}_supply_85", [], start_high=start_high)
+    figures, errors = measure.figures_supply(tmp_path, VDD)
+    assert figures == {}
+    assert any("85 C" in error and "supply_inner_85" in error and "missing" in error for error in errors)
 
 
 def test_window_marker():
@@ -505,3 +519,101 @@ def test_ngspice_failure_finds_a_failed_control_line():
 
 def test_ngspice_failure_passes_a_clean_log():
     assert measure.ngspice_failure("Circuit: deck\nWarning: vector reset\nno errors here\n") is None
+
+
+# self-test
+
+def selftest_case(alarm_edges, arm_edges=(100.2e-6, 148e-6), test_edges=(100e-6, 140e-6)):
+    grid = np.linspace(0, 270e-6, 27001)
+    test = np.interp(grid, *step_wave((0, 270e-6), list(test_edges)))
+    alarm = np.interp(grid, *step_wave((0, 270e-6), list(alarm_edges)))
+    arm = np.interp(grid, *step_wave((0, 270e-6), list(arm_edges), start_high=True))
+    return grid, alarm, test, arm
+
+
+def write_selftest(folder, threshold, case, alarm_edges, cs=1.3):
+    t, alarm, test, arm = selftest_case(alarm_edges)
+    write_table(folder / f"selftest_{case}_{threshold}",
+                {"time": t, "v(alarm)": alarm, "v(test_src)": test, "v(xdut.arm)": arm,
+                 "v(xdut.xcomp.cs)": np.where(test > VDD / 2, cs, 1.0), "v(vdd)": np.full_like(t, VDD)})
+
+
+def test_self_test_known_answer():
+    t, alarm, test, _ = selftest_case([102e-6, 145e-6])
+    rise, fall, low, extra = measure.self_test(t, alarm, test, VDD)
+    assert rise == pytest.approx(2e-6, abs=0.02e-6)
+    assert fall == pytest.approx(5e-6, abs=0.02e-6)
+    assert low == pytest.approx(125e-6, abs=0.02e-6)
+    assert extra == 0
+
+
+def test_self_test_counts_a_start_up_pulse_and_a_second_rise():
+    t, alarm, test, _ = selftest_case([40e-6, 41e-6, 103e-6, 150e-6, 200e-6])
+    rise, fall, low, extra = measure.self_test(t, alarm, test, VDD)
+    assert (rise, fall) == pytest.approx((3e-6, 10e-6), abs=0.02e-6)
+    assert extra == 3
+    assert low == 0.0
+
+
+def test_self_test_without_a_rise_fails():
+    t, alarm, test, _ = selftest_case([])
+    with pytest.raises(MeasureError, match="never switched"):
+        measure.self_test(t, alarm, test, VDD)
+
+
+def test_self_test_rise_after_test_falls_fails():
+    t, alarm, test, _ = selftest_case([150e-6])
+    with pytest.raises(MeasureError, match="low at the step"):
+        measure.self_test(t, alarm, test, VDD)
+
+
+def test_self_test_alarm_high_before_test_fails():
+    t, alarm, test, _ = selftest_case([50e-6, 150e-6])
+    with pytest.raises(MeasureError, match="high at the step"):
+        measure.self_test(t, alarm, test, VDD)
+
+
+def test_self_test_needs_one_test_pulse():
+    t, alarm, test, _ = selftest_case([102e-6, 145e-6], test_edges=(100e-6,))
+    with pytest.raises(MeasureError, match="TEST"):
+        measure.self_test(t, alarm, test, VDD)
+
+
+def test_window_after_test_known_answer():
+    t, _, test, arm = selftest_case([102e-6, 145e-6])
+    assert measure.window_after_test(t, arm, test, VDD) == pytest.approx((8e-6, 0), abs=0.02e-6)
+    t, _, test, arm = selftest_case([102e-6, 145e-6], arm_edges=(100.2e-6, 120e-6, 140.2e-6, 151e-6))
+    length, rises = measure.window_after_test(t, arm, test, VDD)
+    assert length == pytest.approx(11e-6, abs=0.02e-6) and rises == 1
+    t, _, test, arm = selftest_case([102e-6, 145e-6], arm_edges=(100.2e-6,))
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.window_after_test(t, arm, test, VDD)
+
+
+def test_selftest_figures_from_files(tmp_path):
+    for threshold, shift in ((85, 0.0), (125, 1e-6)):
+        write_selftest(tmp_path, threshold, "cold", [101.5e-6 + shift, 146e-6], cs=1.3 - shift * 1e5)
+        write_selftest(tmp_path, threshold, "below", [101e-6, 143e-6 + shift])
+        write_selftest(tmp_path, threshold, "near", [101e-6, 149e-6 + shift])
+    figures, errors = measure.figures_selftest(tmp_path, VDD)
+    assert errors == []
+    assert figures["rise85_us"] == pytest.approx(1.5, abs=0.02)
+    assert figures["rise125_us"] == pytest.approx(2.5, abs=0.02)
+    assert figures["fall85_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["fall125_us"] == pytest.approx(4.0, abs=0.02)
+    assert figures["low85_us"] == pytest.approx(121.0, abs=0.02)
+    assert figures["low125_us"] == pytest.approx(120.0, abs=0.02)
+    assert figures["headroom85_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["headroom125_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["window85_us"] == pytest.approx(8.0, abs=0.02)
+    assert figures["extra85_edges"] == 0 and figures["arm85_rises"] == 0
+
+
+def test_selftest_figures_fail_on_a_missing_or_garbled_case(tmp_path):
+    for case in ("cold", "below", "near"):
+        write_selftest(tmp_path, 85, case, [101e-6, 145e-6])
+    (tmp_path / "selftest_near_85").write_text("time v(alarm)\n0 0\n1e-6 x\n2e-6 1.8\n")
+    figures, errors = measure.figures_selftest(tmp_path, VDD)
+    assert figures == {}
+    assert any("85 C" in error and "unreadable" in error for error in errors)
+    assert any("125 C" in error and "missing" in error for error in errors)

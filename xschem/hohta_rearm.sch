@@ -9,7 +9,8 @@ C {iopin.sym} -400 -1160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -1120 0 0 {name=p3 lab=VBR}
 C {ipin.sym} -400 -1080 0 0 {name=p4 lab=RANGE}
 C {ipin.sym} -400 -1040 0 0 {name=p5 lab=TRIM[4:0]}
-C {opin.sym} -400 -1000 0 0 {name=p6 lab=ARM}
+C {ipin.sym} -400 -1000 0 0 {name=p7 lab=TEST}
+C {opin.sym} -400 -960 0 0 {name=p6 lab=ARM}
 T {re-arm timer} 5800 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -1100 0 0 {name=MR0 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820 -1070 0 1 {name=l7 lab=tm1}
@@ -505,3 +506,87 @@ C {lab_pin.sym} 18220 140 0 1 {name=l385 lab=pb_t0}
 C {lab_pin.sym} 18180 170 0 0 {name=l386 lab=dl2_t0}
 C {lab_pin.sym} 18220 200 0 1 {name=l387 lab=VSS}
 C {lab_pin.sym} 18220 170 0 1 {name=l388 lab=VSS}
+T {edge detect TEST} 19200 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 19200 0 0 0 {name=MPItest W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 19220 30 0 1 {name=l389 lab=inb_test}
+C {lab_pin.sym} 19180 0 0 0 {name=l390 lab=TEST}
+C {lab_pin.sym} 19220 -30 0 1 {name=l391 lab=VDD}
+C {lab_pin.sym} 19220 0 0 1 {name=l392 lab=VDD}
+T {minimum load on the pin} 19290 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 19200 120 0 0 {name=MNItest W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 19220 90 0 1 {name=l393 lab=inb_test}
+C {lab_pin.sym} 19180 120 0 0 {name=l394 lab=TEST}
+C {lab_pin.sym} 19220 150 0 1 {name=l395 lab=VSS}
+C {lab_pin.sym} 19220 120 0 1 {name=l396 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 19600 0 0 0 {name=MSAtest W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 19620 30 0 1 {name=l397 lab=sa_test}
+C {lab_pin.sym} 19580 0 0 0 {name=l398 lab=VBR}
+C {lab_pin.sym} 19620 -30 0 1 {name=l399 lab=VDD}
+C {lab_pin.sym} 19620 0 0 1 {name=l400 lab=VDD}
+T {unit starves the pull-up} 19690 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 19600 130 0 0 {name=MPAtest W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 19620 160 0 1 {name=l401 lab=dl1_test}
+C {lab_pin.sym} 19580 130 0 0 {name=l402 lab=TEST}
+C {lab_pin.sym} 19620 100 0 1 {name=l403 lab=sa_test}
+C {lab_pin.sym} 19620 130 0 1 {name=l404 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 19600 250 0 0 {name=MNAtest W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 19620 220 0 1 {name=l405 lab=dl1_test}
+C {lab_pin.sym} 19580 250 0 0 {name=l406 lab=TEST}
+C {lab_pin.sym} 19620 280 0 1 {name=l407 lab=VSS}
+C {lab_pin.sym} 19620 250 0 1 {name=l408 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20000 0 0 0 {name=MSBtest W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20020 30 0 1 {name=l409 lab=sb_test}
+C {lab_pin.sym} 19980 0 0 0 {name=l410 lab=VBR}
+C {lab_pin.sym} 20020 -30 0 1 {name=l411 lab=VDD}
+C {lab_pin.sym} 20020 0 0 1 {name=l412 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 20000 130 0 0 {name=MPBtest W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20020 160 0 1 {name=l413 lab=dl2_test}
+C {lab_pin.sym} 19980 130 0 0 {name=l414 lab=dl1_test}
+C {lab_pin.sym} 20020 100 0 1 {name=l415 lab=sb_test}
+C {lab_pin.sym} 20020 130 0 1 {name=l416 lab=VDD}
+T {gate area sets the pulse} 20090 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20000 250 0 0 {name=MNBtest W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20020 220 0 1 {name=l417 lab=dl2_test}
+C {lab_pin.sym} 19980 250 0 0 {name=l418 lab=dl1_test}
+C {lab_pin.sym} 20020 280 0 1 {name=l419 lab=VSS}
+C {lab_pin.sym} 20020 250 0 1 {name=l420 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 20400 130 0 0 {name=MPCtest W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20420 160 0 1 {name=l421 lab=dl3_test}
+C {lab_pin.sym} 20380 130 0 0 {name=l422 lab=dl2_test}
+C {lab_pin.sym} 20420 100 0 1 {name=l423 lab=VDD}
+C {lab_pin.sym} 20420 130 0 1 {name=l424 lab=VDD}
+T {load on dl2 sets the other pulse} 20490 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20400 250 0 0 {name=MNCtest W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20420 220 0 1 {name=l425 lab=dl3_test}
+C {lab_pin.sym} 20380 250 0 0 {name=l426 lab=dl2_test}
+C {lab_pin.sym} 20420 280 0 1 {name=l427 lab=VSS}
+C {lab_pin.sym} 20420 250 0 1 {name=l428 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 20800 50 0 0 {name=MEAtest W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20820 20 0 1 {name=l429 lab=tc}
+C {lab_pin.sym} 20780 50 0 0 {name=l430 lab=TEST}
+C {lab_pin.sym} 20820 80 0 1 {name=l431 lab=pa_test}
+C {lab_pin.sym} 20820 50 0 1 {name=l432 lab=VSS}
+T {rising edge, 1 um empties ct in the pulse} 20890 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20800 170 0 0 {name=MEBtest W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20820 140 0 1 {name=l433 lab=pa_test}
+C {lab_pin.sym} 20780 170 0 0 {name=l434 lab=dl3_test}
+C {lab_pin.sym} 20820 200 0 1 {name=l435 lab=VSS}
+C {lab_pin.sym} 20820 170 0 1 {name=l436 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 21400 50 0 0 {name=MECtest W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 21420 20 0 1 {name=l437 lab=tc}
+C {lab_pin.sym} 21380 50 0 0 {name=l438 lab=inb_test}
+C {lab_pin.sym} 21420 80 0 1 {name=l439 lab=pb_test}
+C {lab_pin.sym} 21420 50 0 1 {name=l440 lab=VSS}
+T {falling edge} 21490 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 21400 170 0 0 {name=MEDtest W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 21420 140 0 1 {name=l441 lab=pb_test}
+C {lab_pin.sym} 21380 170 0 0 {name=l442 lab=dl2_test}
+C {lab_pin.sym} 21420 200 0 1 {name=l443 lab=VSS}
+C {lab_pin.sym} 21420 170 0 1 {name=l444 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 7400 -1100 0 0 {name=MHOLD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7420 -1130 0 1 {name=l445 lab=tc}
+C {lab_pin.sym} 7380 -1100 0 0 {name=l446 lab=TEST}
+C {lab_pin.sym} 7420 -1070 0 1 {name=l447 lab=VSS}
+C {lab_pin.sym} 7420 -1100 0 1 {name=l448 lab=VSS}
+T {holds tc empty while TEST is high, so ARM stays low} 7490 -1110 0 0 0.2 0.2 {}
+T {minimum size still outdrives MRF (L=2) and the 50 nA charge many times over} 7490 -1090 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out xschem/hohta_taps.sch, the tap string and its two 64:1 trees.
+"""Types out xschem/hohta_taps.sch, the tap string, its two 64:1 trees and the test tap.
 
 The schematic is regular: one resistor vector for the string and one
 transistor vector for each tree level, so it is written by this script and
@@ -22,8 +22,13 @@ BASE_125 = 262
 # clear tap above the set tap: 12.3 mV, about 6 C
 HYSTERESIS_UNITS = 7
 
+# self-test tap, 0.898 V: VBE at -40 C is 0.798 to 0.799 V at tt, ss and ff, so
+# the margin is 99 mV against the 50 mV needed
+TEST_TAP = 510
+
 CODES = 32
 LEVELS = 6
+TEST_GATE_WIDTH = 1
 TAP_CAP_SIDE = 23
 
 # quiet rail VQ for the select inverters: VDD through a chain of long pfets onto
@@ -37,8 +42,11 @@ CHAIN_LENGTH = 8
 MOS_CAP_SIDE = 20
 INVERTER_LENGTH = 1
 
-# select bits, least significant first: TRIM[0] .. TRIM[4], RANGE
+# select bits, least significant first: TRIM[0] .. TRIM[4], RANGE; TEST gets the
+# next pair of drives, SEL[6] and SELB[6]
 SELECT_INPUTS = ["TRIM[0]", "TRIM[1]", "TRIM[2]", "TRIM[3]", "TRIM[4]", "RANGE"]
+DRIVEN_INPUTS = SELECT_INPUTS + ["TEST"]
+TEST_DRIVE = len(SELECT_INPUTS)
 
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
@@ -58,6 +66,8 @@ def check_plan():
         raise ValueError("a leaf falls outside the string")
     if BASE_125 >= BASE_85:
         raise ValueError("the 125 C taps must lie below the 85 C taps")
+    if not max(taps) < TEST_TAP < UNITS:
+        raise ValueError("the test tap must lie above every set and clear tap")
 
 
 class Sheet:
@@ -92,6 +102,11 @@ def mos(kind, name, count, width, length):
     model = "nfet_01v8" if kind == "n" else "pfet_01v8"
     return (f"name={name}[{count - 1}:0] W={width} L={length} nf=1 mult=1 "
             f"model={model} spiceprefix=X")
+
+
+def switch(kind, name, width):
+    model = "nfet_01v8" if kind == "n" else "pfet_01v8"
+    return f"name={name} W={width} L=0.15 nf=1 mult=1 model={model} spiceprefix=X"
 
 
 def chain(end, prefix, count, sources=False):
@@ -134,8 +149,9 @@ def build():
     sheet.port("iopin", -400, -320, "VREF")
     sheet.port("ipin", -400, -280, "TRIM[4:0]")
     sheet.port("ipin", -400, -240, "RANGE")
-    sheet.port("opin", -400, -200, "VSET")
-    sheet.port("opin", -400, -160, "VCLR")
+    sheet.port("ipin", -400, -200, "TEST")
+    sheet.port("opin", -400, -160, "VSET")
+    sheet.port("opin", -400, -120, "VCLR")
 
     # tap string
     top = UNITS - 1
@@ -175,36 +191,53 @@ def build():
     sheet.text(f"{KICK_SERIES} x L={CHAIN_LENGTH} onto 3.4 pF: VK trails VDD with 4 to 9 us,", -780, -120)
     sheet.text("long enough to hold MKICK on through a 10 us ramp", -780, -100)
 
-    # select drives
-    selects = list(reversed(SELECT_INPUTS))
+    # select and test drives
+    drives = list(reversed(DRIVEN_INPUTS))
+    count = len(drives)
     length = INVERTER_LENGTH
-    sheet.device("nfet_01v8", 0, -300, mos("n", "MIN", LEVELS, 0.42, length), NMOS_PINS,
-                 {"D": f"SELB[{LEVELS - 1}:0]", "G": bus(selects), "S": "VSS", "B": "VSS"})
-    sheet.device("pfet_01v8", 0, -200, mos("p", "MIP", LEVELS, 0.84, length), PMOS_PINS,
-                 {"D": f"SELB[{LEVELS - 1}:0]", "G": bus(selects), "S": "VQ", "B": "VQ"})
-    sheet.device("nfet_01v8", 200, -300, mos("n", "MBN", LEVELS, 0.42, length), NMOS_PINS,
-                 {"D": f"SEL[{LEVELS - 1}:0]", "G": f"SELB[{LEVELS - 1}:0]", "S": "VSS", "B": "VSS"})
-    sheet.device("pfet_01v8", 200, -200, mos("p", "MBP", LEVELS, 0.84, length), PMOS_PINS,
-                 {"D": f"SEL[{LEVELS - 1}:0]", "G": f"SELB[{LEVELS - 1}:0]", "S": "VQ", "B": "VQ"})
+    sheet.device("nfet_01v8", 0, -300, mos("n", "MIN", count, 0.42, length), NMOS_PINS,
+                 {"D": f"SELB[{count - 1}:0]", "G": bus(drives), "S": "VSS", "B": "VSS"})
+    sheet.device("pfet_01v8", 0, -200, mos("p", "MIP", count, 0.84, length), PMOS_PINS,
+                 {"D": f"SELB[{count - 1}:0]", "G": bus(drives), "S": "VQ", "B": "VQ"})
+    sheet.device("nfet_01v8", 200, -300, mos("n", "MBN", count, 0.42, length), NMOS_PINS,
+                 {"D": f"SEL[{count - 1}:0]", "G": f"SELB[{count - 1}:0]", "S": "VSS", "B": "VSS"})
+    sheet.device("pfet_01v8", 200, -200, mos("p", "MBP", count, 0.84, length), PMOS_PINS,
+                 {"D": f"SEL[{count - 1}:0]", "G": f"SELB[{count - 1}:0]", "S": "VQ", "B": "VQ"})
     sheet.text("two inverters a bit make both gate drives, powered from VQ", 20, -360)
     sheet.text(f"L={length} keeps their leakage at 140 C to a few nA, about 1 mV of drop on VQ", 20, -340)
 
     # trees
-    tree(sheet, "S", "VSET", leaf_taps(0), 400, 0)
+    tree(sheet, "S", "SETTREE", leaf_taps(0), 400, 0)
     tree(sheet, "C", "VCLR", leaf_taps(HYSTERESIS_UNITS), 400, 600)
     sheet.text("minimum gates: no dc current flows, so on-resistance moves no tap", 420, -60)
     sheet.text("pfet wells on VREF, which is quiet and above every tap", 420, 160)
 
+    # self-test selection
+    test_on = {"n": f"SEL[{TEST_DRIVE}]", "p": f"SELB[{TEST_DRIVE}]"}
+    test_off = {"n": f"SELB[{TEST_DRIVE}]", "p": f"SEL[{TEST_DRIVE}]"}
+    sheet.device("nfet_01v8", 2200, -300, switch("n", "MTN", TEST_GATE_WIDTH), NMOS_PINS,
+                 {"D": f"T[{TEST_TAP}]", "G": test_on["n"], "S": "VSET", "B": "VSS"})
+    sheet.device("pfet_01v8", 2200, -200, switch("p", "MTP", TEST_GATE_WIDTH), PMOS_PINS,
+                 {"D": f"T[{TEST_TAP}]", "G": test_on["p"], "S": "VSET", "B": "VREF"})
+    sheet.text(f"W={TEST_GATE_WIDTH}: both halves are near threshold at 0.8 to 0.9 V at ss, -40 C and 1.62 V;", 2220, -400)
+    sheet.text("VSET reaches 0.85 V in 1.1 us, against 3.4 us at minimum width", 2220, -380)
+    sheet.text(f"test tap T[{TEST_TAP}], {TEST_TAP}/{UNITS} of VREF, replaces the set tree on VSET while TEST is high", 2220, -420)
+    sheet.device("nfet_01v8", 2200, 0, switch("n", "MGN", 0.42), NMOS_PINS,
+                 {"D": "SETTREE", "G": test_off["n"], "S": "VSET", "B": "VSS"})
+    sheet.device("pfet_01v8", 2200, 200, switch("p", "MGP", 0.42), PMOS_PINS,
+                 {"D": "SETTREE", "G": test_off["p"], "S": "VSET", "B": "VREF"})
+    sheet.text("minimum, as a tree gate: it passes the same taps and carries no dc current", 2220, -60)
+
     # tap capacitors
     side = TAP_CAP_SIDE
-    sheet.device("cap_mim_m3_1", 2400, 0,
+    sheet.device("cap_mim_m3_1", 2600, 0,
                  f"name=CSET W={side} L={side} MF=1 model=cap_mim_m3_1 spiceprefix=X",
                  CAP_PINS, {"c0": "VSET", "c1": "VSS"})
-    sheet.device("cap_mim_m3_1", 2400, 600,
+    sheet.device("cap_mim_m3_1", 2600, 600,
                  f"name=CCLR W={side} L={side} MF=1 model=cap_mim_m3_1 spiceprefix=X",
                  CAP_PINS, {"c0": "VCLR", "c1": "VSS"})
-    sheet.text("1.07 pF holds the tap while gates switch", 2420, -40)
-    sheet.text("1.07 pF holds the tap while gates switch", 2420, 560)
+    sheet.text("1.07 pF holds the tap while gates switch", 2620, -40)
+    sheet.text("1.07 pF holds the tap while gates switch", 2620, 560)
 
     return "\n".join(sheet.lines) + "\n"
 
