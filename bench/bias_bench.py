@@ -13,7 +13,9 @@ import measure  # noqa: E402
 
 CELL = 'hohta_bias'
 LOOP_CELL = 'hohta_bias_loop'
-BREAK_DEVICE = 'XMLOOP'
+LOOP_NET = 'VBP'
+# nets that only the loop's own devices on VBP reach: the mirror and its self-cascode, and the cascode bias leg
+LOOP_NETS = ('PLD', 'VBN', 'VNC')
 ENV_NAMES = ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD', 'SIGNOFF_TEMP')
 RAMP_US = 10
 UNIT_LOAD = 'sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58'
@@ -58,6 +60,12 @@ def logical_lines(text):
     return lines
 
 
+def is_mos(words):
+    """A subcircuit call of a kit transistor: X D G S B model ..."""
+    return (len(words) >= 6 and words[0][:1].lower() == 'x'
+            and re.fullmatch(r'sky130_fd_pr__[pn]fet\w*', words[5], re.I) is not None)
+
+
 def extract_subckt(text, name):
     body = None
     for line in logical_lines(text):
@@ -73,11 +81,15 @@ def extract_subckt(text, name):
                      else f'subcircuit {name} has no .ends')
 
 
-def break_loop(text, cell=CELL, device=BREAK_DEVICE, new_name=LOOP_CELL):
-    """Copy cell as new_name with the gate of device driven from port loop_in.
+def break_loop(text, cell=CELL, net=LOOP_NET, inner=LOOP_NETS, new_name=LOOP_CELL):
+    """Copy cell as new_name with the gate of every MOS on net whose drain or source is one
+    of the inner nets driven from port loop_in.
 
-    A large inductor back to the old gate net keeps the operating point, a large capacitor
-    carries the test signal, and port loop_return shows the old gate net.
+    Devices are found by their nets, because an extracted netlist renames them and may
+    give drain and source in either order. The other gates on net (the current detector,
+    the timer) stay on it. A large
+    inductor back to net keeps the operating point, a large capacitor carries the test
+    signal, and port loop_return shows net itself.
     """
     body = extract_subckt(text, cell)
     header = body[0].split()[2:]
@@ -87,15 +99,14 @@ def break_loop(text, cell=CELL, device=BREAK_DEVICE, new_name=LOOP_CELL):
     found = None
     for line in body[1:]:
         words = line.split()
-        if words and words[0].lower() == device.lower():
-            if len(words) < 5:
-                raise BenchError(f'device {device} has fewer than four terminals')
+        if (is_mos(words) and words[2].lower() == net.lower()
+                and {words[1].lower(), words[3].lower()} & {name.lower() for name in inner}):
             found = words[2]
             words[2] = 'loop_gate'
             line = ' '.join(words)
         copy.append(line)
     if found is None:
-        raise BenchError(f'device {device} not found in subcircuit {cell}')
+        raise BenchError(f'no gate on {net} beside {", ".join(inner)} in subcircuit {cell}')
 
     copy[-1:-1] = [
         f'lloop_break {found} loop_gate 1e9',

@@ -26,3 +26,8 @@ cwire_alarm alarm 0 20f
 .param state=0
 .nodeset v(xdut.out)={state*vdd} v(alarm)={state*vdd} v(xdut.xcomp.st2)={state*vdd}
 + v(xdut.xcomp.outb)={(1-state)*vdd} v(xdut.xschmitt.x)={(1-state)*vdd}
+
+* the cascoded bias has a second operating point near its wanted one, which a
+* point solved afresh can land on; these start it at the wanted one
+.nodeset v(xdut.vbp)={vdd-0.55} v(xdut.xbias.vbn)=0.45 v(xdut.xbias.vnc)=0.6
++ v(xdut.xbias.n2d)=0.25 v(xdut.xbias.pld)={vdd-0.4}

@@ -274,23 +274,27 @@ def windows(t, arm, inputs, vdd):
 def self_test(t, alarm, test, vdd):
     """ALARM through one self-test: its rise after TEST rises, its fall after
     TEST falls, how long it is low at the end of the record, and how many edges
-    it makes besides that rise and fall.
+    it makes besides that rise and fall (a missing one counts too).
 
-    ALARM must be low when TEST rises and high when it falls. The edge count
-    covers the whole record, start-up included.
+    ALARM must be low when TEST rises. A fall while TEST is still high reads
+    as a negative delay, and an edge that never comes reads as the rest of the
+    record, so a failed self-test gives figures that fail their rows. The edge
+    count covers the whole record, start-up included.
     """
     test_edges = logic_edges(t, test, vdd)
     if [direction for _, direction in test_edges] != [1, -1]:
         raise MeasureError("TEST does not rise once and then fall once")
     (raised, _), (lowered, _) = test_edges
-    rise = delay(t, alarm, vdd, raised, rising=True)
-    fall = delay(t, alarm, vdd, lowered, rising=False)
+    if state_at(t, alarm, vdd, raised) != "low":
+        raise MeasureError("ALARM is high when TEST rises")
     edges = logic_edges(t, alarm, vdd)
-    if state_at(t, alarm, vdd, t[-1]) == "low":
-        low = t[-1] - edges[-1][0]
-    else:
-        low = 0.0
-    return rise, fall, low, len(edges) - 2
+    rises = [where for where, direction in edges if direction > 0 and where > raised]
+    if not rises:
+        return t[-1] - raised, t[-1] - lowered, t[-1] - (edges[-1][0] if edges else t[0]), abs(len(edges) - 2)
+    falls = [where for where, direction in edges if direction < 0 and where > rises[0]]
+    fall = (falls[0] if falls else t[-1]) - lowered
+    low = t[-1] - edges[-1][0] if state_at(t, alarm, vdd, t[-1]) == "low" else 0.0
+    return rises[0] - raised, fall, low, abs(len(edges) - 2)
 
 
 def window_after_test(t, arm, test, vdd):
@@ -509,12 +513,14 @@ def figures_range(folder, vdd):
     return figures, errors
 
 
-@each_threshold
-def figures_selftest(folder, vdd, threshold):
+def selftest_cases(folder, vdd, threshold, cases):
+    """Figures of the listed self-test cases of one range: each case's own
+    delay, and the extra ALARM edges, ARM's rises while TEST is high and the
+    shortest window after TEST falls over all of them."""
     names = ["time", "v(alarm)", "v(test_src)", "v(xdut.arm)", "v(xdut.xcomp.cs)", "v(vdd)"]
     extra, held, windows_us = 0, 0, []
     figures = {}
-    for case in ("cold", "below", "near"):
+    for case in cases:
         wave = read_table(folder / f"selftest_{case}_{threshold}", names)
         t, test = wave["time"], wave["v(test_src)"]
         rise, fall, low, others = self_test(t, wave["v(alarm)"], test, vdd)
@@ -538,6 +544,16 @@ def figures_selftest(folder, vdd, threshold):
     return figures
 
 
+@each_threshold
+def figures_selftest_cold(folder, vdd, threshold):
+    return selftest_cases(folder, vdd, threshold, ("cold",))
+
+
+@each_threshold
+def figures_selftest(folder, vdd, threshold):
+    return selftest_cases(folder, vdd, threshold, ("below", "near"))
+
+
 def figures_window(folder, vdd):
     names = ["v(trim0_src)", "v(trim1_src)", "v(trim2_src)", "v(trim3_src)", "v(trim4_src)",
              "v(range_src)"]
@@ -549,6 +565,7 @@ def figures_window(folder, vdd):
 BENCHES = {
     "window": figures_window,
     "selftest": figures_selftest,
+    "selftest_cold": figures_selftest_cold,
     "dip": figures_dip,
     "range": figures_range,
     "rearm": figures_rearm,

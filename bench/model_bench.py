@@ -23,6 +23,10 @@ TRIM_VDD = 1.8
 THRESHOLDS = (85, 125)
 MID_CODE = 16
 DIODE_SWEEP = (30, 150, 1)
+
+# the self-test tap must lie this far above VBE where VBE is highest
+COLD = -40.0
+COLD_SWEEP = (-40, 20, 1)
 CIRCUIT_WINDOW = (-30, 22)
 
 # comparator sweeps: VBE starts this far outside the band, 2 mV coarse then 20 uV fine
@@ -338,6 +342,39 @@ def diodes(folder, header, netlist, vdd):
             for name, _ in supplies}
 
 
+def cold_diode(folder, header, netlist, vdd):
+    """VBE at -40 C from a fit of hohta_sense on hohta_bias from -40 to 20 C at the corner's supply."""
+    run_ngspice(folder, "diode_cold", diode_deck(header, netlist, [("diode_cold", vdd)], COLD_SWEEP))
+    table = measure.read_table(folder / "diode_cold", ["temp-sweep", "v(vbe)"])
+    try:
+        fitted = diode_fit.fit(table["temp-sweep"], table["v(vbe)"])
+    except ValueError as error:
+        raise measure.MeasureError(f"diode_cold: {error}") from None
+    if fitted.residual > 30e-6:
+        raise measure.MeasureError(f"diode_cold: fit misses a point by {fitted.residual * 1e6:.0f} uV")
+    return float(fitted.voltage(COLD))
+
+
+def self_test_tap(folder, header, netlist, vdd):
+    """VSET of hohta_taps with TEST high, the same in both ranges and at any code."""
+    fresh(folder / "test_tap")
+    deck = taps_deck(models(header, netlist), vdd, [MID_CODE], name="test_tap")
+    if deck.count("vtest test_src 0 0\n") != 1:
+        raise measure.MeasureError("the taps deck has no TEST source to raise")
+    deck = deck.replace("vtest test_src 0 0\n", f"vtest test_src 0 {vdd}\n")
+    run_ngspice(folder, "test_tap", deck)
+    return read_test_tap(folder / "test_tap")
+
+
+def read_test_tap(path):
+    found = read_taps(path, [MID_CODE])
+    levels = [found[(range_bit, MID_CODE)][0] / found[(range_bit, MID_CODE)][2] for range_bit in (0, 1)]
+    if abs(levels[0] - levels[1]) > 1e-4:
+        raise measure.MeasureError(f"{path}: the test tap differs between the ranges "
+                                   f"({levels[0]:.5f} and {levels[1]:.5f} of VREF)")
+    return found[(0, MID_CODE)][0]
+
+
 def taps_nominal(folder, header, netlist, vdd):
     fresh(folder / "taps")
     run_ngspice(folder, "taps", taps_deck(models(header, netlist), vdd, range(taps_model.CODES)))
@@ -505,6 +542,8 @@ def main():
         spread_found, sources = mismatch(folder, header, netlist, vdd, part)
         trips = circuit_trips(folder, header, netlist, vdd)
         figures = model_figures(part, spread_found, trips)
+        figures["test_margin_mv"] = 1e3 * (self_test_tap(folder, header, netlist, vdd)
+                                           - cold_diode(folder, header, netlist, vdd))
         figures.update({
             "slope85_mv_per_c": 1e3 * float(part.diode["corner"].slope(85.0)),
             "slope125_mv_per_c": 1e3 * float(part.diode["corner"].slope(125.0)),

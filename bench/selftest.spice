@@ -1,4 +1,4 @@
-hohta self-test: TEST forces ALARM high at -40 C, and the re-arm after it releases a die under its set point, both ranges
+hohta self-test under the set point: the re-arm after TEST releases a die 2 C and 0.5 C under its own set point, both ranges
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_bias.spice
 .include build/netlist/hohta_sense.spice
@@ -59,12 +59,6 @@ foreach threshold 85 125
   let value = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 0.5)
   set setpoint = "$&value"
   echo "selftest $threshold: set point $setpoint C"
-
-  * die at -40 C, where VBE is highest
-  reset
-  option temp=-40
-  tran 20n 270u 0 0.2u uic
-  wrdata selftest_cold_$threshold v(alarm) v(test_src) v(xdut.arm) v(xdut.xcomp.cs) v(vdd)
 
   * die 2 C and 0.5 C under the set point, released first
   foreach under 2 0.5

@@ -66,6 +66,9 @@ Pins
    * - RANGE
      - input
      - 0 selects 85 C, 1 selects 125 C
+   * - TEST
+     - input
+     - self-test: while high, ALARM is forced high through the analog path; raise it only while ALARM is low
    * - ALARM
      - output
      - push-pull, high while the die is over the selected threshold
@@ -84,7 +87,7 @@ Operating conditions
      - 1.2 V, source impedance up to 1 kOhm
    * - die temperature
      - -40 to 140 C
-   * - TRIM and RANGE drive
+   * - TRIM, RANGE and TEST drive
      - VDD logic levels, through up to 1 kOhm
    * - ALARM load
      - one sky130 inv_1 input and 20 fF of wire
@@ -207,6 +210,14 @@ reset synchroniser, because hohta_ctrl has none of its own.
      -
      -
      - 1 starts a trim search, ignored while BUSY
+   * -
+     -
+     - 3
+     - TEST
+     - w, reads 0
+     -
+     -
+     - 1 starts a self-test, ignored while BUSY or together with START
    * - 0x4
      - TRIM
      - 4:0
@@ -230,7 +241,7 @@ reset synchroniser, because hohta_ctrl has none of its own.
      - r, write 1 to clear
      - 0
      - cleared
-     - set while the synchronised ALARM is high, and setting wins over clearing; the interrupt is FLAG and IE
+     - set while the synchronised ALARM is high outside a self-test, and setting wins over clearing; the interrupt is FLAG and IE
    * -
      -
      - 2
@@ -238,7 +249,7 @@ reset synchroniser, because hohta_ctrl has none of its own.
      - r
      - 0
      - cleared
-     - search running
+     - search or self-test running; clk_req is this bit
    * -
      -
      - 3
@@ -255,6 +266,30 @@ reset synchroniser, because hohta_ctrl has none of its own.
      - 0
      - cleared
      - the last search was out of range; cleared when a search starts
+   * -
+     -
+     - 5
+     - TEST_DONE
+     - r
+     - 0
+     - cleared
+     - the last self-test ran to its end; cleared when a self-test is requested
+   * -
+     -
+     - 6
+     - TEST_FAIL
+     - r
+     - 0
+     - cleared
+     - the last self-test failed: ALARM was low at the end of TEST, or still high two dwells after it
+   * -
+     -
+     - 7
+     - TEST_NOT_RUN
+     - r
+     - 0
+     - cleared
+     - the last self-test was refused because the synchronised ALARM was high
    * - 0xC
      - SETTLE
      - 7:0
@@ -273,6 +308,36 @@ that trips too hot). ALARM rises during every successful search, so
 FLAG must be cleared after it. A system reset during a search ends the
 search and leaves TRIM and RANGE where the search had them.
 
+A self-test started with TEST runs only while the synchronised ALARM is
+low; otherwise it ends at once with TEST_NOT_RUN. It raises the TEST pin
+for one dwell and fails unless ALARM is high at the end of it, lowers TEST,
+waits two dwells while the comparator decides again against its own set
+tap, and fails if ALARM is still high. It then sets TEST_DONE, with
+TEST_FAIL for a failure. FLAG ignores ALARM from the start of the test to
+its end, so the self-test raises no interrupt. A write of CTRL during a
+search or self-test changes only the RANGE that returns when it ends.
+
+hohta_ctrl has three outputs besides its bus and the macro's TRIM, RANGE
+and TEST:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - irq
+     - FLAG and IE, registered
+   * - alarm_wake
+     - ALARM through one gate, masked while BUSY: the asynchronous wake-up for the power manager
+   * - clk_req
+     - high from the clock edge that starts a search or self-test to the edge that ends it; the power manager must keep the bus clock running while it is high
+
+alarm_wake needs no clock, and the alarms that a search or a self-test
+raises on purpose never reach it. Its mask is clocked state, so a stopped
+clock would hold it for the whole sleep and could leave TEST high: the
+power manager must therefore honour clk_req, and firmware must not stop
+the clock while BUSY is set.
+
 Firmware
 --------
 
@@ -283,6 +348,27 @@ on TRIM or RANGE re-arms the comparator: it forces the set tap for the
 re-arm window (7.5 to 17 us) and a valid alarm drops for that time if the
 new code does not trip. Write TRIM once, with its final value, and ignore
 ALARM and the sticky flag for 25 us after any write of TRIM or RANGE.
+
+Self-test
+---------
+
+While TEST is high, hohta_taps puts a fixed test tap on the comparator's
+set input in place of the set tree, and hohta_rearm holds ARM low, so the
+comparator compares VBE with the test tap through its set gate. The test
+tap lies above VBE at any die temperature from -40 to 140 C, so ALARM
+rises. When TEST falls, its edge opens a re-arm window like a TRIM edge,
+and the comparator decides again against its own set tap, so ALARM falls
+within the window on a die below its threshold.
+
+The test proves that the diode is not open, that the bias runs, that the
+comparator decides through its set gate, and that the Schmitt buffer and
+ALARM can go high and come back low. It does not exercise the clear gate,
+the clear tree or the hysteresis, which the hysteresis rows prove at
+design and the trim search does not. The re-decision after the test is
+made against the set tap, which is right only for an alarm that was low
+before it: an alarm held high inside its band would be released early, so
+TEST is raised only while ALARM is low, and an alarm already high has
+shown its path by tripping.
 
 Power-up, supply dips and mode changes
 --------------------------------------

@@ -447,6 +447,51 @@ which are schematic; or a block bench run by ``make crossings``
        and changes the plan's ports.
      - trip_error rows (transistor trim); the model bench, whose search
        decides at the DC trip point, predicts trimmed errors without it
+   * - R44
+     - high
+     - Modes review: with the alarm's trim code, the warning comparator
+       keeps the difference of the two comparators' offsets, about 1.9 C
+       rms, plus the slope over 11 units; the largest of 10 samples reaches
+       about 5 C against a 4 C row.
+     - The warning output gets a trim code of its own, TRIMW, found by the
+       same search run a second time with WCAL high, which puts the
+       alarm's taps on the warning comparator.
+     - warning trip-error rows with 10 mismatch samples at every corner,
+       from the trim bench's own runs of both searches. Not built yet: the
+       warning output is listed in signoff/pending.
+   * - R45
+     - medium
+     - Modes review: a self-test started while ALARM is high inside its
+       band ends with a re-decision against the set tap and releases ALARM
+       early. A part just under its trip leaves the test from hard
+       saturation with little overdrive and could still be high when the
+       window ends.
+     - hohta_ctrl runs the self-test only while the synchronised ALARM is
+       low, and otherwise reports it as not run. The window after TEST
+       falls must outlast the comparator's release from the test.
+     - selftest rows at every corner, among them the die 0.5 C under the
+       set point, which must end low and stay low for 100 us; logic bench
+       cases of a self-test requested with ALARM high at 90 C and inside
+       its band at 82 C, which must not run and must leave ALARM high
+   * - R46
+     - medium
+     - Modes review: alarm_wake = ALARM and not busy is clocked state, so
+       firmware that starts a search or self-test and stops the clock
+       leaves the wake-up masked for the whole sleep, and can leave TEST
+       high.
+     - hohta_ctrl raises clk_req while a search or self-test runs, and the
+       power manager keeps the bus clock while it is high (datasheet).
+     - logic bench: clk_req lasts exactly the length of every search and
+       self-test, alarm_wake equals ALARM and not clk_req throughout, and
+       alarm_wake follows ALARM with the bus clock stopped
+   * - R47
+     - low
+     - Modes review: the self-test passes a part with an open clear path, a
+       stuck clear drive or an output that cannot fall during the test,
+       because ARM is low throughout and the clear gate is never selected.
+     - Accepted. The datasheet states what the test proves and what it
+       does not.
+     - datasheet, self-test section
 
 Review runs
 -----------

@@ -89,7 +89,7 @@ set yN 6.2
 set yP 13.6
 foreach i {0 1 2 3 4} {set b$i [expr {0.5 + 0.5 * $i}]}
 foreach i {0 1 2 3 4 5} {set m$i [expr {9.2 + 0.5 * $i}]}
-foreach i {0 1 2 3 4 5} {set t$i [expr {19.6 + 0.5 * $i}]}
+foreach i {0 1 2 3 4 5 6} {set t$i [expr {19.6 + 0.5 * $i}]}
 
 # input pair, D A B B A A B B A D in its own well
 set pattern {D A B B A A B B A D}
@@ -138,8 +138,12 @@ foreach name {XMO3 XMO4 XMO6 XMNO2 XMG4 XMG5 XMG6 XMNG7} {
 }
 
 # wells and taps
-rect nwell 33.4 12.6 74.4 15.6
-tap nsd 33.8 14.75 74.0 15.25
+# The hysteresis gates sit in a well of their own on VQ, so that no junction on the
+# reference input follows a supply step.
+rect nwell 33.4 12.6 37.15 15.6
+tap nsd 33.8 14.75 36.95 15.25
+rect nwell 38.45 12.6 74.4 15.6
+tap nsd 38.65 14.75 74.0 15.25
 tap psd 0.5 3.05 74.2 3.55
 
 # dummies
@@ -201,15 +205,17 @@ track $m2 {*}$ref_gate $xref
 # tail and second stage
 set vdd {}
 set vbp {}
+# Tail sources face right so that no supply metal runs beside the VCLR riser, and
+# VDD takes the top track behind VSS, away from cs and the reference tracks.
 foreach i {0 1 2 3} {
-    set x [sd XMT$i -1 $t4]
+    set x [sd XMT$i 1 $t6]
     mcon $x 15.0
     lappend vdd $x
-    lappend cs [sd XMT$i 1 $t2]
+    lappend cs [sd XMT$i -1 $t2]
     lappend vbp [gate XMT$i $m1]
 }
 track $t2 {*}$cs
-set x [sd XM6 -1 $t4]
+set x [sd XM6 -1 $t6]
 mcon $x 15.0
 lappend vdd $x
 track $m1 {*}$vbp [gate XM6 $m1]
@@ -224,10 +230,17 @@ track $b2 $xst2 [sd XM5 1 $b2]
 track $m0 $xst2 [gate XMO1 $m0] [gate XMO2 $m0] [gate XMO3 $m0] [gate XMO4 $m0]
 
 # schmitt
-foreach {name side} {XMO1 -1 XMPO2 -1 XMG1 -1 XMG2 -1 XMG3 -1 XMPG7 -1} {
-    set x [sd $name $side $t4]
+foreach {name side} {XMO1 -1 XMPO2 -1} {
+    set x [sd $name $side $t6]
     mcon $x 15.0
     lappend vdd $x
+}
+
+# clear drives run from VQ and stay off the VDD tap under them
+set vq [list [stub 33.95 14.8 $t4]]
+mcon 33.95 15.0
+foreach name {XMG1 XMG2 XMG3 XMPG7} {
+    lappend vq [sd $name -1 $t4]
 }
 foreach name {XMO4 XMNO2 XMG6 XMNG7} {
     set x [sd $name -1 $b0]
@@ -264,16 +277,59 @@ track $t0 $xclr_drive [sd XMPG7 1 $t0]
 track $b2 $xclr_drive [sd XMNG7 1 $b2]
 track $m5 $xclr_drive [gate XMSP $m5] [gate XMCN $m5]
 
+# quiet rail, VDD end at the bottom of the chain
+set xr 83.0
+set order {XMR2 XMR1}
+for {set i 0} {$i < 2} {incr i} {
+    dev [lindex $order $i] pfet_01v8 0.42 8 $xr [expr {4.5 + 2.5 * $i}]
+}
+rect nwell 77.9 2.55 88.4 17.6
+tap nsd 78.1 2.8 79.2 3.3
+
+# The gate contact of a long device runs its whole length, so the links between
+# neighbours step out past its ends.
+proc outside {name side y0 y1} {
+    global px py dx
+    set x [expr {$px($name) + $side * $dx($name)}]
+    set xo [expr {$x + $side * 0.45}]
+    set yc [expr {$py($name) + 0.18}]
+    rect metal1 $x [expr {$yc - 0.13}] $xo [expr {$yc + 0.13}]
+    rect metal1 [expr {$xo - 0.13}] [expr {min($y0, $y1) - 0.13}] [expr {$xo + 0.13}] [expr {max($y0, $y1) + 0.13}]
+    return $xo
+}
+for {set i 0} {$i < 1} {incr i} {
+    set name [lindex $order $i]
+    set next [lindex $order [expr {$i + 1}]]
+    set side [expr {$i % 2 ? -1 : 1}]
+    outside $name $side [expr {$py($name) + 0.18}] [expr {$py($next) + 0.18}]
+    outside $next $side [expr {$py($name) + 0.18}] [expr {$py($next) + 0.18}]
+}
+rect metal1 [expr {$xr - 0.13}] [expr {$b0 - 0.16}] [expr {$xr + 0.13}] $gy(XMR1)
+rect via1 [expr {$xr - 0.13}] [expr {$b0 - 0.13}] [expr {$xr + 0.13}] [expr {$b0 + 0.13}]
+set x_vdd [outside XMR2 -1 [expr {$py(XMR2) + 0.18}] [expr {$b3 - 0.03}]]
+rect via1 [expr {$x_vdd - 0.13}] [expr {$b3 - 0.13}] [expr {$x_vdd + 0.13}] [expr {$b3 + 0.13}]
+mcon $x_vdd 3.05
+lappend vq [sd XMR1 -1 $t4]
+
+# rail capacitor, gate oxide with its own substrate tap
+dev XMQ nfet_01v8 20 10 95.5 11.6 1
+set x_cap [list [sd XMQ -1 $b0] [sd XMQ 1 $b0]]
+lappend vq [gate XMQ $t4]
+tap psd 101.2 1.6 101.7 21.6
+set x_sub [stub 101.45 11.8 $b0]
+mcon $x_sub 11.6
+track $t4 {*}$vq
+
 # supplies
-set xvdd [riser 76.0 $b3 $t4]
-track $t4 {*}$vdd $xvdd
-track $b3 [sd XMO6 -1 $b3] $xvdd
+set xvdd [riser 76.0 $b3 $t6]
+track $t6 {*}$vdd $xvdd
+track $b3 [sd XMO6 -1 $b3] $xvdd $x_vdd
 set xvss [riser 76.8 $b0 $t5]
-track $b0 0.0 {*}$vss $xvss 77.1
+track $b0 0.0 {*}$vss $xvss $xr {*}$x_cap $x_sub
 track $t5 0.0 [stub 0.75 18.6 $t5] [sd XMO5 1 $t5] $xvss 77.1
 
 # ports in schematic order, then probed nets
-pin VDD 75.0 $t4 metal2 1
+pin VDD 75.0 $t6 metal2 1
 pin VSS 76.3 $b0 metal2 2
 pin VBP 45.0 $m1 metal2 3
 pin VBE 7.5 $m1 metal2 4
@@ -290,6 +346,7 @@ pin da 3.0 $t0 metal2
 pin db 31.0 $t1 metal2
 pin clr 50.0 $m5 metal2
 pin clrb 50.0 $m4 metal2
+pin VQ 60.0 $t4 metal2
 
 select top cell
 gds write hohta_comp

@@ -23,31 +23,36 @@ def full_env(tmp_path):
     }
 
 
-def test_break_loop_copies_and_breaks_the_gate():
+def test_break_loop_copies_and_breaks_the_loop_gates_only():
     text = CASE.read_text()
     copy = bias_bench.break_loop(text).splitlines()
 
     assert copy[0] == '.subckt hohta_bias_loop VDD VSS VBP RDY loop_in loop_return'
     assert copy[-1] == '.ends'
-    device = [line for line in copy if line.startswith('XMLOOP')]
-    assert device == ['XMLOOP VBN loop_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 mult=1 m=1']
+    assert 'XMLOOP PLD loop_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 mult=1 m=1' in copy
+    assert 'XMPC VBN loop_gate PLD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2' in copy
     assert 'lloop_break VBP loop_gate 1e9' in copy
     assert 'cloop_break loop_gate loop_in 1e3' in copy
     assert 'vloop_return loop_return VBP 0' in copy
     assert 'XMREF VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1' in copy
-    assert not any(line.startswith('R1') for line in copy)
+    assert 'XM2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1' in copy
+    assert 'XCDEC VBP VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1' in copy
+    assert 'XR1 RDY VBP VSS sky130_fd_pr__res_high_po_1p41 L=10' in copy
+    assert 'XMSENSE SENSE VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1' in copy
+    assert sum('loop_gate' in line for line in copy) == 4
 
 
-def test_break_loop_is_case_insensitive():
-    text = CASE.read_text().lower()
+def test_break_loop_finds_renamed_devices_either_way_round():
+    text = CASE.read_text().replace('XMLOOP PLD VBP VDD', 'X12 VDD VBP PLD').replace('XMPC', 'X7').lower()
     copy = bias_bench.break_loop(text)
-    assert 'xmloop vbn loop_gate vdd vdd' in copy
+    assert 'x12 vdd loop_gate pld vdd' in copy
+    assert 'x7 vbn loop_gate pld vdd' in copy
     assert 'lloop_break vbp loop_gate 1e9' in copy
 
 
-def test_missing_device_fails():
-    text = CASE.read_text().replace('XMLOOP', 'XMOTHER')
-    with pytest.raises(bias_bench.BenchError, match='XMLOOP not found'):
+def test_no_gate_on_the_loop_net_fails():
+    text = CASE.read_text().replace('PLD VBP VDD', 'PLD VBN VDD').replace('VBN VBP PLD', 'VBN VBN PLD')
+    with pytest.raises(bias_bench.BenchError, match='no gate on VBP beside PLD, VBN, VNC'):
         bias_bench.break_loop(text)
 
 

@@ -555,21 +555,30 @@ def test_self_test_counts_a_start_up_pulse_and_a_second_rise():
     assert low == 0.0
 
 
-def test_self_test_without_a_rise_fails():
+def test_self_test_without_a_rise_reads_the_rest_of_the_record():
     t, alarm, test, _ = selftest_case([])
-    with pytest.raises(MeasureError, match="never switched"):
-        measure.self_test(t, alarm, test, VDD)
+    rise, fall, low, extra = measure.self_test(t, alarm, test, VDD)
+    assert (rise, fall, low) == pytest.approx((170e-6, 130e-6, 270e-6), abs=0.02e-6)
+    assert extra == 2
 
 
-def test_self_test_rise_after_test_falls_fails():
+def test_self_test_rise_after_test_falls_is_late_and_never_falls():
     t, alarm, test, _ = selftest_case([150e-6])
-    with pytest.raises(MeasureError, match="low at the step"):
-        measure.self_test(t, alarm, test, VDD)
+    rise, fall, low, extra = measure.self_test(t, alarm, test, VDD)
+    assert (rise, fall, low) == pytest.approx((50e-6, 130e-6, 0.0), abs=0.02e-6)
+    assert extra == 1
+
+
+def test_self_test_release_while_test_is_high_is_negative():
+    t, alarm, test, _ = selftest_case([102e-6, 120e-6])
+    rise, fall, low, extra = measure.self_test(t, alarm, test, VDD)
+    assert (rise, fall, low) == pytest.approx((2e-6, -20e-6, 150e-6), abs=0.02e-6)
+    assert extra == 0
 
 
 def test_self_test_alarm_high_before_test_fails():
     t, alarm, test, _ = selftest_case([50e-6, 150e-6])
-    with pytest.raises(MeasureError, match="high at the step"):
+    with pytest.raises(MeasureError, match="high when TEST rises"):
         measure.self_test(t, alarm, test, VDD)
 
 
@@ -595,18 +604,35 @@ def test_selftest_figures_from_files(tmp_path):
         write_selftest(tmp_path, threshold, "cold", [101.5e-6 + shift, 146e-6], cs=1.3 - shift * 1e5)
         write_selftest(tmp_path, threshold, "below", [101e-6, 143e-6 + shift])
         write_selftest(tmp_path, threshold, "near", [101e-6, 149e-6 + shift])
-    figures, errors = measure.figures_selftest(tmp_path, VDD)
+    figures, errors = measure.figures_selftest_cold(tmp_path, VDD)
     assert errors == []
     assert figures["rise85_us"] == pytest.approx(1.5, abs=0.02)
     assert figures["rise125_us"] == pytest.approx(2.5, abs=0.02)
-    assert figures["fall85_us"] == pytest.approx(3.0, abs=0.02)
-    assert figures["fall125_us"] == pytest.approx(4.0, abs=0.02)
-    assert figures["low85_us"] == pytest.approx(121.0, abs=0.02)
-    assert figures["low125_us"] == pytest.approx(120.0, abs=0.02)
     assert figures["headroom85_v"] == pytest.approx(0.5, abs=1e-6)
     assert figures["headroom125_v"] == pytest.approx(0.6, abs=1e-6)
     assert figures["window85_us"] == pytest.approx(8.0, abs=0.02)
     assert figures["extra85_edges"] == 0 and figures["arm85_rises"] == 0
+    figures, errors = measure.figures_selftest(tmp_path, VDD)
+    assert errors == []
+    assert figures["fall85_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["fall125_us"] == pytest.approx(4.0, abs=0.02)
+    assert figures["low85_us"] == pytest.approx(121.0, abs=0.02)
+    assert figures["low125_us"] == pytest.approx(120.0, abs=0.02)
+    assert figures["window85_us"] == pytest.approx(8.0, abs=0.02)
+    assert figures["extra85_edges"] == 0 and figures["arm85_rises"] == 0
+    assert "rise85_us" not in figures
+
+
+def test_selftest_figures_count_over_both_cases(tmp_path):
+    for threshold in (85, 125):
+        write_selftest(tmp_path, threshold, "below", [101e-6, 143e-6])
+        write_selftest(tmp_path, threshold, "near", [101e-6, 149e-6])
+    write_selftest(tmp_path, 125, "below", [60e-6, 61e-6, 101e-6, 143e-6])
+    write_selftest(tmp_path, 85, "near", [101e-6, 149e-6, 200e-6])
+    figures, errors = measure.figures_selftest(tmp_path, VDD)
+    assert errors == []
+    assert figures["extra85_edges"] == 1 and figures["extra125_edges"] == 2
+    assert figures["low85_us"] == 0.0 and figures["low125_us"] == pytest.approx(121.0, abs=0.02)
 
 
 def test_selftest_figures_fail_on_a_missing_or_garbled_case(tmp_path):

@@ -422,3 +422,27 @@ def test_failed_control_line_fails_the_run(tmp_path):
     log = "Note: Starting dynamic gmin stepping\nError: no such vector inoise_spectrum\n"
     assert model_bench.measure.ngspice_failure(log) == "Error: no such vector inoise_spectrum"
     assert model_bench.measure.ngspice_failure("Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 47\n") is None
+
+
+def write_test_taps(path, levels):
+    path.write_text("".join(f"tap {range_bit} 16 {vset:.6f} {vset + 0.0124:.6f} 1.19800\n"
+                            for range_bit, vset in enumerate(levels)))
+
+
+def test_test_tap_known_answer(tmp_path):
+    write_test_taps(tmp_path / "test_tap", [0.89830, 0.89830])
+    assert model_bench.read_test_tap(tmp_path / "test_tap") == pytest.approx(0.8983, abs=1e-6)
+
+
+def test_test_tap_must_not_follow_the_range(tmp_path):
+    write_test_taps(tmp_path / "test_tap", [0.89830, 0.81000])
+    with pytest.raises(measure.MeasureError, match="differs between the ranges"):
+        model_bench.read_test_tap(tmp_path / "test_tap")
+
+
+def test_test_tap_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        model_bench.read_test_tap(tmp_path / "test_tap")
+    (tmp_path / "test_tap").write_text("tap 0 16 0.8983 0.9107 1.198\ntap 1 16 x 0.9107 1.198\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        model_bench.read_test_tap(tmp_path / "test_tap")

@@ -9,7 +9,7 @@ C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=VBP}
 C {opin.sym} -400 -280 0 0 {name=p183 lab=VBR}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=RDY}
-T {beta multiplier, K = 4} 0 -1120 0 0 0.3 0.3 {}
+T {beta multiplier, K = 4, cascoded on both sides} 0 -1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MREF W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 0 {name=p5 lab=VBP}
 C {lab_pin.sym} 380 -800 0 0 {name=p6 lab=VBP}
@@ -17,11 +17,11 @@ C {lab_pin.sym} 420 -830 0 0 {name=p7 lab=VDD}
 C {lab_pin.sym} 420 -800 0 0 {name=p8 lab=VDD}
 T {reference diode, unit device of the vbp contract} 380 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MLOOP W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -770 0 0 {name=p9 lab=VBN}
+C {lab_pin.sym} 20 -770 0 0 {name=p9 lab=PLD}
 C {lab_pin.sym} -20 -800 0 0 {name=p10 lab=VBP}
 C {lab_pin.sym} 20 -830 0 0 {name=p11 lab=VDD}
 C {lab_pin.sym} 20 -800 0 0 {name=p12 lab=VDD}
-T {unit copy feeding m1, loop break for the return ratio} -20 -755 0 0 0.2 0.2 {}
+T {unit copy feeding m1 through mpc, loop break for the return ratio} -20 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -800 0 0 {name=CDEC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -830 0 0 {name=p13 lab=VBP}
 C {lab_pin.sym} 800 -770 0 0 {name=p14 lab=VDD}
@@ -33,23 +33,23 @@ C {lab_pin.sym} 20 -370 0 0 {name=p17 lab=VSS}
 C {lab_pin.sym} 20 -400 0 0 {name=p18 lab=VSS}
 T {wide for weak inversion, gm set by ln 4 over r} -20 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M2A W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 0 {name=p19 lab=VBP}
+C {lab_pin.sym} 420 -430 0 0 {name=p19 lab=N2D}
 C {lab_pin.sym} 380 -400 0 0 {name=p20 lab=VBN}
 C {lab_pin.sym} 420 -370 0 0 {name=p21 lab=RS}
 C {lab_pin.sym} 420 -400 0 0 {name=p22 lab=VSS}
 T {four copies of m1, k = 4} 380 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -400 0 0 {name=M2B W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -430 0 0 {name=p23 lab=VBP}
+C {lab_pin.sym} 740 -430 0 0 {name=p23 lab=N2D}
 C {lab_pin.sym} 700 -400 0 0 {name=p24 lab=VBN}
 C {lab_pin.sym} 740 -370 0 0 {name=p25 lab=RS}
 C {lab_pin.sym} 740 -400 0 0 {name=p26 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=M2C W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=p27 lab=VBP}
+C {lab_pin.sym} 1060 -430 0 0 {name=p27 lab=N2D}
 C {lab_pin.sym} 1020 -400 0 0 {name=p28 lab=VBN}
 C {lab_pin.sym} 1060 -370 0 0 {name=p29 lab=RS}
 C {lab_pin.sym} 1060 -400 0 0 {name=p30 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -400 0 0 {name=M2D W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 -430 0 0 {name=p31 lab=VBP}
+C {lab_pin.sym} 1380 -430 0 0 {name=p31 lab=N2D}
 C {lab_pin.sym} 1340 -400 0 0 {name=p32 lab=VBN}
 C {lab_pin.sym} 1380 -370 0 0 {name=p33 lab=RS}
 C {lab_pin.sym} 1380 -400 0 0 {name=p34 lab=VSS}
@@ -57,7 +57,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 400 0 0 0 {name=R1 L=112 model=res_high_po
 C {lab_pin.sym} 400 -30 0 0 {name=p35 lab=RS}
 C {lab_pin.sym} 400 30 0 0 {name=p36 lab=RS1}
 C {lab_pin.sym} 380 0 0 0 {name=p37 lab=VSS}
-T {about 185 kohm in all, 250 nA at tt 27 C} 380 45 0 0 0.2 0.2 {}
+T {seven units, about 160 kohm, for 245 nA at tt 27 C with m2 cascoded} 380 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 0 0 0 {name=R2 L=112 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=p38 lab=RS1}
 C {lab_pin.sym} 600 30 0 0 {name=p39 lab=RS2}
@@ -80,12 +80,8 @@ C {lab_pin.sym} 1400 30 0 0 {name=p51 lab=RS6}
 C {lab_pin.sym} 1380 0 0 0 {name=p52 lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1600 0 0 0 {name=R7 L=112 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=p53 lab=RS6}
-C {lab_pin.sym} 1600 30 0 0 {name=p54 lab=RS7}
+C {lab_pin.sym} 1600 30 0 0 {name=p54 lab=VSS}
 C {lab_pin.sym} 1580 0 0 0 {name=p55 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1800 0 0 0 {name=R8 L=112 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=p56 lab=RS7}
-C {lab_pin.sym} 1800 30 0 0 {name=p57 lab=VSS}
-C {lab_pin.sym} 1780 0 0 0 {name=p58 lab=VSS}
 T {start-up, off while the current is good} 0 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSTART W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=p59 lab=VBP}
@@ -144,12 +140,8 @@ C {lab_pin.sym} 1400 2030 0 0 {name=p95 lab=RD6}
 C {lab_pin.sym} 1380 2000 0 0 {name=p96 lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1600 2000 0 0 {name=R15 L=112 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1970 0 0 {name=p97 lab=RD6}
-C {lab_pin.sym} 1600 2030 0 0 {name=p98 lab=RD7}
+C {lab_pin.sym} 1600 2030 0 0 {name=p98 lab=VSS}
 C {lab_pin.sym} 1580 2000 0 0 {name=p99 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1800 2000 0 0 {name=R16 L=112 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 1970 0 0 {name=p100 lab=RD7}
-C {lab_pin.sym} 1800 2030 0 0 {name=p101 lab=VSS}
-C {lab_pin.sym} 1780 2000 0 0 {name=p102 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MINVP W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=p103 lab=KICK}
 C {lab_pin.sym} 1180 1200 0 0 {name=p104 lab=SENSE}
@@ -284,3 +276,28 @@ C {lab_pin.sym} 380 -1400 0 0 {name=p189 lab=VBN}
 C {lab_pin.sym} 420 -1370 0 0 {name=p190 lab=VSS}
 C {lab_pin.sym} 420 -1400 0 0 {name=p191 lab=VSS}
 T {copy of m1} 380 -1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MPC W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -570 0 0 {name=p192 lab=VBN}
+C {lab_pin.sym} -20 -600 0 0 {name=p193 lab=VBP}
+C {lab_pin.sym} 20 -630 0 0 {name=p194 lab=PLD}
+C {lab_pin.sym} 20 -600 0 0 {name=p195 lab=VDD}
+T {self-cascode of mloop, 230 times its w/l, so mloop keeps 0.3 V or more and its current ignores vdd} -20 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -600 0 0 {name=MNC W=20 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -630 0 0 {name=p196 lab=VBP}
+C {lab_pin.sym} 380 -600 0 0 {name=p197 lab=VNC}
+C {lab_pin.sym} 420 -570 0 0 {name=p198 lab=N2D}
+C {lab_pin.sym} 420 -600 0 0 {name=p199 lab=VSS}
+T {cascode of m2, as wide as the four copies; lvt so that m2 keeps 0.17 V at ss and -40 C} 380 -555 0 0 0.2 0.2 {}
+T {cascode bias} 1200 -1600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=MNCS W=1 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -1370 0 0 {name=p200 lab=VNC}
+C {lab_pin.sym} 1180 -1400 0 0 {name=p201 lab=VBP}
+C {lab_pin.sym} 1220 -1430 0 0 {name=p202 lab=VDD}
+C {lab_pin.sym} 1220 -1400 0 0 {name=p203 lab=VDD}
+T {a quarter of the unit current, about 60 nA, on vbp so that the kick starts it} 1180 -1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -1400 0 0 {name=MNCB W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -1430 0 0 {name=p204 lab=VNC}
+C {lab_pin.sym} 1580 -1400 0 0 {name=p205 lab=VNC}
+C {lab_pin.sym} 1620 -1370 0 0 {name=p206 lab=VSS}
+C {lab_pin.sym} 1620 -1400 0 0 {name=p207 lab=VSS}
+T {narrow and long, so vnc sits 0.1 to 0.17 V above vbn} 1580 -1355 0 0 0.2 0.2 {}

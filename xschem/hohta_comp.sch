@@ -120,11 +120,13 @@ C {lab_pin.sym} 2980 -1100 0 0 {name=l83 lab=clrb}
 C {lab_pin.sym} 3020 -1070 0 1 {name=l84 lab=ref}
 C {lab_pin.sym} 3020 -1100 0 1 {name=l85 lab=VSS}
 T {minimum, equal gate area} 3090 -1110 0 0 0.2 0.2 {}
+T {pfet wells on VQ, above every tap they pass (VSET too while testing),} 3090 -970 0 0 0.2 0.2 {}
+T {so no well junction on ref moves with a supply step} 3090 -950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -950 0 0 {name=MSP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -920 0 1 {name=l86 lab=ref}
 C {lab_pin.sym} 2980 -950 0 0 {name=l87 lab=clr}
 C {lab_pin.sym} 3020 -980 0 1 {name=l88 lab=VSET}
-C {lab_pin.sym} 3020 -950 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 3020 -950 0 1 {name=l89 lab=VQ}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -750 0 0 {name=MCN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -780 0 1 {name=l90 lab=VCLR}
 C {lab_pin.sym} 2980 -750 0 0 {name=l91 lab=clr}
@@ -134,23 +136,25 @@ C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=MCP W=0.42 L=0.15 nf=1 mult=1
 C {lab_pin.sym} 3020 -570 0 1 {name=l94 lab=ref}
 C {lab_pin.sym} 2980 -600 0 0 {name=l95 lab=clrb}
 C {lab_pin.sym} 3020 -630 0 1 {name=l96 lab=VCLR}
-C {lab_pin.sym} 3020 -600 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 3020 -600 0 1 {name=l97 lab=VQ}
 T {clear enable} 4000 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -1100 0 0 {name=MG1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -1070 0 1 {name=l98 lab=clrb}
 C {lab_pin.sym} 3980 -1100 0 0 {name=l99 lab=OUT}
-C {lab_pin.sym} 4020 -1130 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 4020 -1130 0 1 {name=l100 lab=VQ}
 C {lab_pin.sym} 4020 -1100 0 1 {name=l101 lab=VDD}
 T {minimum logic} 4090 -1110 0 0 0.2 0.2 {}
+T {clrb and clr switch from VQ, so the gate drives and their overlap on ref stay still in a supply step.} 4000 -1200 0 0 0.2 0.2 {}
+T {The drive wells stay on VDD, where a step reaches only the actively driven drains.} 4000 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -1100 0 0 {name=MG2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 -1070 0 1 {name=l102 lab=clrb}
 C {lab_pin.sym} 4380 -1100 0 0 {name=l103 lab=RDY}
-C {lab_pin.sym} 4420 -1130 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 4420 -1130 0 1 {name=l104 lab=VQ}
 C {lab_pin.sym} 4420 -1100 0 1 {name=l105 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -1100 0 0 {name=MG3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -1070 0 1 {name=l106 lab=clrb}
 C {lab_pin.sym} 4780 -1100 0 0 {name=l107 lab=ARM}
-C {lab_pin.sym} 4820 -1130 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 4820 -1130 0 1 {name=l108 lab=VQ}
 C {lab_pin.sym} 4820 -1100 0 1 {name=l109 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -900 0 0 {name=MG4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -930 0 1 {name=l110 lab=clrb}
@@ -170,10 +174,29 @@ C {lab_pin.sym} 4020 -660 0 1 {name=l121 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -850 0 0 {name=MPG7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -820 0 1 {name=l122 lab=clr}
 C {lab_pin.sym} 4780 -850 0 0 {name=l123 lab=clrb}
-C {lab_pin.sym} 4820 -880 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 4820 -880 0 1 {name=l124 lab=VQ}
 C {lab_pin.sym} 4820 -850 0 1 {name=l125 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -730 0 0 {name=MNG7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -760 0 1 {name=l126 lab=clr}
 C {lab_pin.sym} 4780 -730 0 0 {name=l127 lab=clrb}
 C {lab_pin.sym} 4820 -700 0 1 {name=l128 lab=VSS}
 C {lab_pin.sym} 4820 -730 0 1 {name=l129 lab=VSS}
+T {quiet rail} 5400 -1300 0 0 0.2 0.2 {}
+T {two L=8 in series onto 1.7 pF of gate oxide, about 1 us, so 100 ns edges barely reach VQ} 5490 -1260 0 0 0.2 0.2 {}
+T {the clear logic runs from VQ inside the comparator's loop: six in series (2.3 MOhm) made every dc point need gmin stepping} 5490 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -1100 0 0 {name=MR1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -1070 0 1 {name=l130 lab=VQ}
+C {lab_pin.sym} 5380 -1100 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 5420 -1130 0 1 {name=l132 lab=rq1}
+C {lab_pin.sym} 5420 -1100 0 1 {name=l133 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -980 0 0 {name=MR2 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -950 0 1 {name=l134 lab=rq1}
+C {lab_pin.sym} 5380 -980 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 5420 -1010 0 1 {name=l136 lab=VDD}
+C {lab_pin.sym} 5420 -980 0 1 {name=l137 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -1100 0 0 {name=MQ W=20 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -1130 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 5780 -1100 0 0 {name=l155 lab=VQ}
+C {lab_pin.sym} 5820 -1070 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 5820 -1100 0 1 {name=l157 lab=VSS}
+T {200 um2 of gate oxide, 1.7 pF} 5890 -1110 0 0 0.2 0.2 {}

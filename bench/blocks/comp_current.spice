@@ -39,9 +39,11 @@ rt3 t3s t3 1k
 rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
+vtest tests 0 0
+rtest tests test 1k
 
 xdut vdd 0 vbp vbe vset vclr rdy arm out hohta_comp
-xrearm vdd 0 vbp range t4 t3 t2 t1 t0 arm hohta_rearm
+xrearm vdd 0 vbp range t4 t3 t2 t1 t0 test arm hohta_rearm
 cout out 0 10f
 
 .control

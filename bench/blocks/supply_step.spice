@@ -32,6 +32,7 @@ vtrim3 trim3_src 0 0
 vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
+vtest test_src 0 0
 
 .control
 set num_threads=1

@@ -13,7 +13,8 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 vrange range 0 0
-xtaps vdd 0 vref t4 t3 t2 t1 t0 range vset vclr hohta_taps
+vtest test 0 0
+xtaps vdd 0 vref t4 t3 t2 t1 t0 range test vset vclr hohta_taps
 
 .control
 set num_threads=1

@@ -15,7 +15,8 @@ rt2 code t2 1k
 rt1 code t1 1k
 rt0 code t0 1k
 erange range 0 vdd 0 1
-xtaps vdd 0 vref t4 t3 t2 t1 t0 range vset vclr hohta_taps
+vtest test 0 0
+xtaps vdd 0 vref t4 t3 t2 t1 t0 range test vset vclr hohta_taps
 
 .control
 set num_threads=1

@@ -13,12 +13,13 @@ rref reference vref 1k
 
 * logic inputs follow the supply
 erange range 0 vdd 0 1
+vtest test 0 0
 et4 t4 0 vdd 0 1
 vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-xtaps vdd 0 vref t4 t3 t2 t1 t0 range vset vclr hohta_taps
+xtaps vdd 0 vref t4 t3 t2 t1 t0 range test vset vclr hohta_taps
 
 .control
 set num_threads=1
