@@ -8,7 +8,7 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists layout layout-png plots model-record crossings test signoff review review-trim review-dip review-hotdip review-range review-band review-spread blocks lock clean
+.PHONY: all typical netlists layout layout-png plots model-record crossings test signoff review review-trim review-r43 review-dip review-hotdip review-range review-band review-spread blocks lock clean
 
 all: typical
 
@@ -66,11 +66,15 @@ lock:
 	signoff lock
 
 # design-review runs, at tt except the hot dips
-review: review-trim review-dip review-range review-hotdip review-band review-spread
+review: review-trim review-r43 review-dip review-range review-hotdip review-band review-spread
 
 review-trim: netlists
 	signoff sim $(REVIEW) trim97 --corner tt --out build/signoff/review.trim97
 	signoff sim $(REVIEW) trim73 --corner tt --out build/signoff/review.trim73
+
+# the R43 case: the DC trip of code 16 and searches just under it and 0.2 C over it
+review-r43: netlists
+	signoff sim $(REVIEW) func trim_r43_under trim_r43_over --corner tt --out build/signoff/review.r43
 
 review-dip: netlists
 	signoff sim $(REVIEW) dip --corner tt --out build/signoff/review.dip

@@ -8,8 +8,10 @@ as an asynchronous wake-up. It is built on SKY130 from six blocks: a
 beta-multiplier bias, a pnp_05v5 sense diode, a res_high_po tap string
 with a 5-bit trim and a range bit, a two-stage comparator whose own output
 switches its reference between a set tap and a clear tap, a re-arm timer
-and a Schmitt output buffer. A small controller, hohta_ctrl, holds the
-trim code and range for software and runs the production trim search.
+and a Schmitt output buffer. A self-test input, TEST, forces ALARM through
+the whole analog path. A small controller, hohta_ctrl, holds the trim code
+and range for software and runs the production trim search and the
+self-test.
 
 ::
 
@@ -26,7 +28,8 @@ trim code and range for software and runs the production trim search.
    VREF --+--------------+  VSET, VCLR                 |            |<--+
           | hohta_taps   |---------------------------->+------------+   | ARM
    TRIM --| 680 units    |                                              |
-   RANGE -+--------------+     TRIM, RANGE --> hohta_rearm -------------+
+   RANGE -| test tap     |     TRIM, RANGE, TEST --> hohta_rearm -------+
+   TEST --+--------------+                           (VBR from hohta_bias)
 
 The diode voltage VBE falls by about 1.95 mV/C. The comparator asserts OUT
 when VBE drops below the set tap VSET, and its output then connects the
@@ -36,9 +39,9 @@ the hysteresis, about 6.4 C. Both taps are fractions of VREF, so the
 supply does not enter the threshold.
 
 Unless a sentence names another run, every figure in this manual comes from
-the run named under Electrical characteristics, in which the comparator and
-the Schmitt buffer are simulated from their extracted layouts and the other
-blocks from their schematics. The slope and unit above are the model
+the run named under Electrical characteristics, in which the comparator,
+the Schmitt buffer, the bias and the sense block are simulated from their
+extracted layouts and the taps and re-arm blocks from their schematics. The slope and unit above are the model
 bench's fit in that run at tt (1.93 to 1.97 mV/C between 85 and 125 C,
 1.7615 mV a unit).
 
@@ -103,11 +106,15 @@ capacitors). The trip, function, chatter, response and supply benches set
 the die temperature themselves and take process, supply and passives from
 the corner. Rows with samples are fixed-seed mismatch runs, and a range
 gives the smallest and largest figure at that corner. In every whole-circuit
-bench the comparator and the Schmitt buffer are simulated from their
-extracted layouts (capacitance only) and the other four blocks from their
-schematics with the estimated wire loads of ``netlist/hohta.spice``;
-signoff's status reads "on the schematic" for all of them because the top
-level is not drawn. The model rows come from the Python model fitted to
+bench the comparator, the Schmitt buffer, the bias and the sense block are
+simulated from their extracted layouts (capacitance only), and the taps and
+re-arm blocks from their schematics, with the estimated wire loads of
+``netlist/hohta.spice`` between the blocks. signoff's status reads "met on
+the schematic" for a row while any block that its bench simulates has no
+layout, and plain "met" once every such block is drawn: the whole-circuit
+rows read "on the schematic" until hohta_taps and hohta_rearm are drawn,
+while the rows of benches on drawn blocks alone (vbe_supply, bias) read
+"met". The model rows come from the Python model fitted to
 block simulations at the same corner. The status column is signoff's own.
 
 .. include:: datasheet_table.rst
@@ -389,31 +396,34 @@ below the supply check. ALARM is then low, which is harmless because the
 microcontroller is in brown-out reset, and the part starts again as at
 power-up, so a die inside the hysteresis band comes back with ALARM low.
 VDD steps between 1.62 and 1.98 V with 100 ns and 1 us edges move no ALARM
-edge with the die 1 C inside its set or clear point.
+edge with the die 1 C or 0.5 C inside its set or clear point. Over the
+same supply range the diode voltage moves by less than 0.3 mV (0.15 C).
 
 A change of RANGE re-arms the comparator, so the new range decides against
 its own set point. A die at 121 C with RANGE 0 and ALARM high releases when
 RANGE goes to 1, and a die at 100 C asserts when RANGE goes from 1 to 0.
 
-At the end of every re-arm window the re-arm timer disturbs the bias, and
-the diode voltage dips by about 0.4 mV for about 20 us (plain ngspice of
-the trim search at tt on commit 3ae4485, extracted core). A die within about
-0.2 C under the new set point can therefore assert ALARM after a TRIM or
-RANGE write, and the alarm then holds until the die has cooled by the
-hysteresis. The same effect trims a part whose trip lies up to 0.2 C over
-85 C one code high (design review R43).
+The re-arm timer draws its current from a bias leg of its own (VBR), so a
+re-arm window moves the diode voltage by less than 1 uV (rearm_kick row),
+and a TRIM or RANGE write does not disturb the threshold it re-arms.
 
 Layout
 ------
 
-The comparator and the Schmitt buffer are drawn by Magic Tcl scripts on
-the kit's device generators (``layout/``). The input pair is ten fingers
-in one row, D A B B A A B B A D, in its own n-well tied to the common
-source and inside a substrate ring. The mirror load is D A B B A D below
-it, and the set and clear gates are mirror images about the reference
-input, with their drives run away from VBE. Both cells are DRC clean and
-match their schematics (``signoff/hohta_core.toml``). The bias, sense,
-taps and re-arm blocks are not drawn.
+The comparator, the Schmitt buffer, the bias and the sense block are drawn
+by Magic Tcl scripts on the kit's device generators (``layout/``). In
+hohta_comp the input pair is ten fingers in one row, D A B B A A B B A D,
+in its own n-well tied to the common source and inside a substrate ring.
+The mirror load is D A B B A D below it, and the set and clear gates are
+mirror images about the reference input, in a well of their own on the
+quiet rail, with their drives run away from VBE. In hohta_bias the loop's
+mirrors are interdigitated with dummies and the resistor is a row of
+identical res_high_po units. In hohta_sense the kit's pnp_05v5 sits beside
+its four-unit mirror and cascodes, with the VBE decoupling beside the
+diode. Every drawn cell is DRC clean and matches its schematic
+(``signoff/hohta_core.toml``). The taps and re-arm blocks are not drawn
+yet, nor is the top level, whose inter-block wires are estimated loads in
+``netlist/hohta.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +437,12 @@ taps and re-arm blocks are not drawn.
    * - hohta_schmitt
      - 9.4 x 5.8 um
      - 54.5 um2
+   * - hohta_bias
+     - 121 x 76 um
+     - 9313 um2
+   * - hohta_sense
+     -
+     - 4107 um2
 
 Ports are labelled on metal 2 (hohta_comp) and metal 1 (hohta_schmitt),
 in um from the cell origin:

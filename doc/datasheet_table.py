@@ -17,11 +17,13 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 OUTPUT = ROOT / "doc" / "datasheet_table.rst"
 
 SOURCES = {
-    "bias": "schematic (bias block)",
+    "bias": "extracted bias block",
+    "vbe_supply": "extracted bias and sense blocks",
+    "rearm_kick": "extracted bias and sense, re-arm schematic",
     "logic": "Icarus (RTL and pin-level model)",
     "flow": "OpenROAD (routed block)",
 }
-WHOLE = "extracted core, other blocks schematic"
+WHOLE = "extracted comparator, buffer, bias and sense; taps and re-arm schematic"
 
 
 class TableError(Exception):
@@ -39,7 +41,11 @@ def rows():
 def source(row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        return "model" if "trimmed" in row["figure"] else "model against extracted core"
+        if "trimmed" in row["figure"]:
+            return "model"
+        if "margin" in row["figure"]:
+            return "model fit of extracted bias and sense, taps schematic"
+        return "model against the whole circuit"
     return SOURCES.get(bench, WHOLE)
 
 

@@ -138,8 +138,91 @@ pfet_01v8 of L = 20 um stops the slow model
    device and ends the run, so the rail and kick resistors are chains of
    L = 8 um devices.
 
+VBE moved 0.75 C over the supply range
+   VDD - VBP moved 5.3 to 5.9 mV between 1.62 and 1.98 V, because the beta
+   multiplier's mirror and its resistor leg see the whole supply, and VBE
+   followed by 1.42 to 1.53 mV (plain ngspice on the schematic of commit
+   e738ddb, 85 C and 125 C, tt, ss and ff). MLOOP now has a self-cascode
+   (MPC, 20/0.35) on VBP, and M2 a cascode (MNC) biased from a leg of its
+   own on VBP, with the resistor shortened from eight to seven units to
+   keep 245 nA a unit. VDD - VBP now moves about 0.2 mV and VBE 0.23 to
+   0.25 mV (vbe_supply rows, ``signoff sim`` at the three corners on commit
+   ecc4b41, bias and sense extracted). hohta_sense's own self-cascode moves
+   VBE by 0.18 to 0.20 mV with VDD - VBP held still (sense row of
+   hohta_core), so it now takes most of the 0.3 mV allowed.
+
+Re-arm timer kicked the bias
+   The timer's starved current sources hung on VBP, so the end of every
+   re-arm window lifted VBP by 1.7 mV and dipped VBE by 0.4 mV for about
+   20 us (design review R43). The timer and its edge detectors now take
+   their current from VBR, the diode of a leg of its own that copies M1, and
+   a window moves VBE by 0.2 to 0.3 uV (rearm_kick row, ``signoff sim`` at
+   the three corners on commit ecc4b41); with the timer moved back onto VBP
+   the same bench reads 0.41 mV (plain ngspice, tt).
+
+Hysteresis gates coupled the supply into the reference input
+   The set and clear gates' pfets had their n-well on VDD, and their drives
+   swung to VDD, so a 100 ns supply step put 0.43 to 0.49 mV on the
+   comparator's reference input (design review R42, bench/core/comp_supply.spice
+   in plain ngspice on the schematic before the change). VCLR could not take
+   the well, because during a self-test VSET carries the test tap, about
+   0.9 V, above VCLR. The gates now sit in a well of their own on a quiet
+   rail VQ inside hohta_comp, and the clear-enable logic that drives them
+   runs from VQ too: 0.11 mV on the schematic. The drawn cell shows 0.29 to
+   0.38 mV (comp_supply row of hohta_core, ``signoff run`` on commit
+   ecc4b41), because the wiring round the first stage (VBP, which follows
+   VDD, and 2.7 fF from VDD to the pair's common source) still couples; with
+   all wiring capacitance removed the extracted cell gives 0.09 mV. This is
+   not mended.
+
+Every DC point of the whole circuit needed gmin stepping
+   The comparator's quiet rail was first six L = 8 um pfets in series
+   (about 2.3 MOhm) onto 1.7 pF. Because the clear-enable logic on VQ sits
+   inside the comparator's own feedback loop, a DC point solved afresh
+   needed dynamic and then true gmin stepping, and the func bench took
+   three to five times as long. A 27-point sweep of the whole circuit took
+   64 s with the six devices, 16 s with two and 12 s with VQ tied to VDD
+   (plain ngspice in signoff's compatibility mode, tt). Two devices (about
+   1 us) give 0.110 mV against 0.096 mV with six, so the rail has two.
+   Running the logic from VDD instead converged as well but put 0.27 mV on
+   the reference input on the schematic.
+
+The cascoded bias solved to a second operating point
+   In signoff's compatibility mode a temperature sweep solves every point
+   afresh. With the cascoded bias and no guess for its inner nodes, the
+   func bench at tt read a hysteresis of 4.55 C with 42 solver edges at 85
+   C. The harness now gives nodesets for VBP, VBN, VNC, N2D and PLD, and
+   the same run reads 6.3 to 6.45 C with at most 4 solver edges.
+
 Benches
 -------
+
+Loop break lost on the extracted bias
+   The bias bench broke the loop at the gate of the device named XMLOOP.
+   Extraction renames every device, so with hohta_bias drawn the bench
+   could not find it, and with the cascode two more gates on VBP lie inside
+   the loop. The bench now breaks the gate of every MOS on VBP whose drain
+   or source is PLD, VBN or VNC, whatever its name and terminal order.
+   Breaking every gate on VBP instead also cut the current detector's path
+   through the start-up device and read a return ratio of 50 to 117, so
+   the detector and timer stay on VBP.
+
+A failed self-test gave no figure
+   The self-test measurement needed ALARM high when TEST fell and a fall
+   afterwards, so a part whose test never raised ALARM, or released it
+   early, made the measurement stop and left its rows without a figure,
+   which a planted fault does not count as a catch. An edge that never
+   comes now reads as the rest of the record, a release while TEST is high
+   as a negative delay, and a missing edge as a wrong edge, so such a part
+   fails its rows with figures. The planted low test tap reads a rise of
+   100 us at tt (``signoff sim`` of selftest_cold on a patched copy).
+
+Self-test bench of 13 minutes a corner
+   One deck ran the cold case and the two cases under the set point, each
+   from power-up over 270 us, after two temperature sweeps, and took about
+   13 minutes at tt on a loaded machine. The cold case, which needs no
+   sweep, is a bench of its own of 150 us (selftest_cold, about 2 minutes
+   for all three corners), and the planted self-test fault aims at it.
 
 Temperature sweeps slow under signoff
    signoff starts ngspice in HSPICE compatibility (ngbehavior=hsa), where a

@@ -17,7 +17,13 @@ specification and the changed plan found R38 to R40. R41 and R42 came from
 the runs that closed R40, and R43 from the comparison of the model with the
 trim search. The fix of R40 stays inside hohta_taps and
 hohta_sense and changes no block, port or budget of the plan, and it was not
-reviewed by a separate reviewer. Each entry names the test or run that
+reviewed by a separate reviewer. Once the specification was built, the plan
+was changed to add the self-test and early-warning modes and to close R41
+to R43, and one reviewer given only the specification, the changed plan
+and the circuit as built found R44 to R47. The fixes of R41 to R43 and the
+self-test follow that plan: the cascode stays inside hohta_bias, VBR is
+the port the plan gives, and the quiet rail of R42 stays inside
+hohta_comp. Each entry names the test or run that
 covers it, and says plainly what is not run yet. Figures name the run that
 made them: a row of ``signoff/hohta.toml`` run with ``signoff sim`` at the
 corner given, where hohta_comp and hohta_schmitt are extracted from their
@@ -414,25 +420,33 @@ which are schematic; or a block bench run by ``make crossings``
        core extracted, and the CI run of commit df80c5c);
        bench/blocks/taps_supply.spice
    * - R41
-     - medium, open
+     - medium
      - Found in the R40 runs: VBE shifts by 1.41 to 1.53 mV (0.73 to 0.78 C)
        between 1.62 and 1.98 V at every crossing, because VDD - VBP moves by
        5.5 mV across the range in the bias block. With the die 1 C inside a
        trip point, that leaves 0.14 mV of margin against a supply step at
        ss with the die over the 125 C clear point (plain ngspice, whole
        circuit).
-     - Not fixed. Cascodes in the bias loop, or a supply-independent VBP,
-       would remove most of it. The supply-step rows are met at every
-       corner without mismatch.
-     - supply_step rows; sense_vbe in ``make crossings``
+     - The bias loop is cascoded (a self-cascode on MLOOP, a cascode on M2
+       with a bias leg of its own), so VDD - VBP moves about 0.2 mV and VBE
+       0.23 to 0.25 mV (design notes).
+     - supply_vbe_85 and supply_vbe_125 (vbe_supply bench, both blocks
+       extracted, every corner, at most 0.3 mV); bias_vbp_supply and
+       sense_supply in hohta_core; the supply-step rows with the die 0.5 C
+       inside its set and clear points
    * - R42
-     - low, open
+     - low
      - Found in the R40 runs: the comparator's hysteresis switches, with
        their PMOS wells at VDD and their drives clr and clrb, add 0.3 to
        0.4 mV on ref through a 100 ns supply step, on top of what VSET
        shows.
-     - Not fixed. Wells on a quiet node, as in the trees, would remove it.
-     - supply_step rows
+     - The gates' well and the clear-enable logic run from a quiet rail
+       inside hohta_comp: 0.11 mV on the schematic. The drawn cell still
+       shows 0.29 to 0.38 mV through the wiring round the first stage, which
+       is not mended (design notes).
+     - comp_supply_kick (at most 0.4 mV) and comp_supply_flips in
+       hohta_core, on the extracted cell; the supply-step rows with the die
+       0.5 C inside its set and clear points
    * - R43
      - low, open
      - Found when the model was compared with the trim search: when ARM
@@ -442,11 +456,11 @@ which are schematic; or a block bench run by ``make crossings``
        16 at tt against 17 from its DC trip; plain ngspice of the search,
        0.1 us and 0.05 us steps). The same dip follows any TRIM or RANGE
        write in use.
-     - Not fixed. The trimmed error can reach +0.2 C instead of 0 C, within
-       the budget. A bias leg of its own for hohta_rearm would remove it,
-       and changes the plan's ports.
-     - trip_error rows (transistor trim); the model bench, whose search
-       decides at the DC trip point, predicts trimmed errors without it
+     - The timer runs from VBR, a bias leg of its own, and a re-arm window
+       now moves VBE by 0.2 to 0.3 uV. The search on the transistors then
+       finds the code of the DC trip (review runs below).
+     - rearm_kick row (at most 0.05 mV, every corner); review runs
+       trim_r43 at tt; trip_error rows
    * - R44
      - high
      - Modes review: with the alarm's trim code, the warning comparator
@@ -576,6 +590,21 @@ R2 trim runs were run again with the search's 0.1 us step on commit 800bf4f
        point, both ranges
      - band.pulses85 and pulses125 at below = 0.2
      - 0 and 0, met
+   * - R43
+     - whole circuit at code 16, rising temperature sweep (``make
+       review-r43`` on the circuit of commit ecc4b41)
+     - func.set85_c
+     - 84.825 C: the DC trip of code 16 lies between 84.80 and 84.85 C
+   * - R43
+     - the 85 C search from power-up at code 16 with the die at 84.78 C,
+       just under that trip, so that the DC trip gives code 17
+     - trim_r43_under.code
+     - code 17, met; before the timer had a bias leg of its own, a part
+       whose trip lay up to 0.2 C over the die found the code below
+   * - R43
+     - the same with the die at 85.05 C, 0.2 C over that trip
+     - trim_r43_over.code
+     - code 16, met
 
 RDY now falls in every dip below the supply check, so ALARM is held low
 through it and the comparator decides against the set tap until RDY

@@ -456,6 +456,18 @@ module hohta_tb;
     wait_us(100.0);
     check(alarm, "alarm released inside its band after a refused self-test");
     self_test("a second refused request", TEST_NOT_RUN_BIT);
+
+    // the same part tested anyway, TEST forced at the pin: the re-decision
+    // against the set tap releases the alarm inside its band, which is why
+    // the controller refuses the test
+    force test = 1'b1;
+    wait_us(DWELL_NS / 1000.0);
+    check(alarm, "alarm low while TEST is forced high");
+    release test;
+    wait_us(2.0 * DWELL_NS / 1000.0);
+    check(!alarm, "the pin-level model keeps an alarm inside its band through a forced self-test");
+    die = 90.0;
+    wait_us(SETTLED_US);
     write_reg(CTRL, 32'h0);
     write_reg(STATUS, FLAG_BIT);
 

@@ -8,33 +8,36 @@ reference. A two-stage comparator decides continuously, and its own output
 moves its reference input from the set tap to a clear tap 7 units higher
 through transmission gates, which gives about 6 C of hysteresis without
 loading the diode. A 5-bit trim moves both taps by one unit (about 0.9 C) a
-code, and a Schmitt buffer drives ALARM. The comparator and the Schmitt
-buffer are drawn in Magic, and every bench simulates them as extracted from
+code, and a Schmitt buffer drives ALARM. A self-test input, TEST, puts a
+fixed test tap on the comparator and forces ALARM high through the whole
+analog path. The comparator, the Schmitt buffer, the bias and the sense
+block are drawn in Magic, and every bench simulates them as extracted from
 their layouts. A small controller, hohta_ctrl, holds the trim code and range
-for software and runs the production trim search, and a Python model fitted
-to block simulations predicts the trip points and the trimmed spread. The
-datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+for software and runs the production trim search and the self-test, and a
+Python model fitted to block simulations predicts the trip points and the
+trimmed spread. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             VDD
              |
       +-------------+  VBP   +-------------+  VBE
       | hohta_bias  |------->| hohta_sense |-------------+
-      | beta mult.  |        | pnp_05v5    |             |
-      | start-up    |---+    +-------------+        +----v-------+
-      | RDY: current|   | VBP                       | hohta_comp |
+      | beta mult., |        | pnp_05v5    |             |
+      | cascoded    |---+    |  (drawn)    |        +----v-------+
+      | RDY: current|   | VBP+-------------+        | hohta_comp |
       | and supply  |   +-------------------------->| 2 stages   | OUT  +---------------+
-      +-------------+                               | lvt PMOS   |----->| hohta_schmitt |--> ALARM
-         | RDY                                      | set/clear  |      | Schmitt, held |
-         +----------------------------------------->| gates      |      | low by RDY    |
-VREF --+--------------+  VSET                       |  (drawn)   |      |   (drawn)     |
- 1.2 V | hohta_taps   |---------------------------->|            |      +---------------+
-       | 680 units    |  VCLR                       |            |<--+          ^
-TRIM --| 64:1 trees   |---------------------------->+------------+   | ARM      | RDY
-RANGE -+--------------+      +--------------+                        |
-TRIM, RANGE ---------------->| hohta_rearm  |------------------------+
-                             | edge detect, |
-                             | ~10 us timer |
+      |  (drawn)    |                               | lvt PMOS   |----->| hohta_schmitt |--> ALARM
+      +-------------+                               | set/clear  |      | Schmitt, held |
+       | RDY                                        | gates      |      | low by RDY    |
+       +------------------------------------------->|  (drawn)   |      |   (drawn)     |
+VREF --+--------------+  VSET                       |            |      +---------------+
+ 1.2 V | hohta_taps   |---------------------------->|            |             ^
+TRIM --| 680 units    |  VCLR                       |            |<--+         | RDY
+RANGE -| 64:1 trees   |---------------------------->+------------+   | ARM
+TEST --| test tap     |      +--------------+                        |
+       +--------------+      | hohta_rearm  |------------------------+
+TRIM, RANGE, TEST ---------->| edge detect, |
+VBR (bias) ----------------->| ~10 us timer |
                              +--------------+
 ```
 
@@ -120,6 +123,7 @@ reference input, and their drives run away from VBE.
 | VREF | input | 1.2 V reference, loaded by 2.2 uA |
 | TRIM[4:0] | input | trim code, mid code 16; code 0 trips hottest |
 | RANGE | input | 0 selects 85 C, 1 selects 125 C |
+| TEST | input | self-test: while high, ALARM is forced high through the analog path; raise it only while ALARM is low |
 | ALARM | output | high while the die is over the selected threshold |
 
 An edge on RANGE or on any TRIM bit forces the comparator onto the set tap
