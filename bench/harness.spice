@@ -27,6 +27,10 @@ cwire_alarm alarm 0 20f
 .nodeset v(xdut.out)={state*vdd} v(alarm)={state*vdd} v(xdut.xcomp.st2)={state*vdd}
 + v(xdut.xcomp.outb)={(1-state)*vdd} v(xdut.xschmitt.x)={(1-state)*vdd}
 
+* the clear-enable logic runs from the comparator's own quiet rail, which a point
+* solved afresh starts at 0 V, so the rail and the clear drives are given too
+.nodeset v(xdut.xcomp.vq)={vdd} v(xdut.xcomp.clr)={state*vdd} v(xdut.xcomp.clrb)={(1-state)*vdd}
+
 * the cascoded bias has a second operating point near its wanted one, which a
 * point solved afresh can land on; these start it at the wanted one
 .nodeset v(xdut.vbp)={vdd-0.55} v(xdut.xbias.vbn)=0.45 v(xdut.xbias.vnc)=0.6

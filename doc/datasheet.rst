@@ -133,6 +133,11 @@ One code moves the trip by 0.89 to 0.92 C, and the trim reaches at least
 13.4 C cool and 14.2 C hot of code 16 in both ranges at every corner (trim
 bench). The clear point lies 7 units above the set tap at every code.
 
+The three plots below were drawn by ``make plots`` from the runs of commit
+bcf308c, before the bias was cascoded and the bias and sense blocks were
+drawn, and have not been drawn again since. The trip points and hysteresis
+of the present circuit are in the table above.
+
 .. figure:: plots/trip_codes.png
 
    Set point against trim code, both ranges, at every corner, from the
@@ -432,20 +437,21 @@ yet, nor is the top level, whose inter-block wires are estimated loads in
      - size
      - area
    * - hohta_comp
-     - 77.6 x 22.0 um
-     - 1707 um2
+     - 102.1 x 22.5 um
+     - 2297 um2
    * - hohta_schmitt
      - 9.4 x 5.8 um
      - 54.5 um2
    * - hohta_bias
-     - 121 x 76 um
+     - 121.0 x 77.0 um
      - 9313 um2
    * - hohta_sense
-     -
+     - 67.8 x 60.6 um
      - 4107 um2
 
-Ports are labelled on metal 2 (hohta_comp) and metal 1 (hohta_schmitt),
-in um from the cell origin:
+Ports are labelled in the top cell of each layout, on metal 2 in hohta_comp
+and hohta_sense, on metal 1 in hohta_schmitt, and on metal 2 (VDD, VBP) and
+metal 3 (VSS, VBR, RDY) in hohta_bias, in um from the cell origin:
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +474,7 @@ in um from the cell origin:
      - 19.6
    * - hohta_comp
      - VBP
-     - 45.0
+     - 45
      - 9.7
    * - hohta_comp
      - OUT
@@ -484,8 +490,8 @@ in um from the cell origin:
      - 10.2
    * - hohta_comp
      - VDD
-     - 75.0
-     - 21.6
+     - 75
+     - 22.6
    * - hohta_comp
      - VSS
      - 76.3
@@ -510,6 +516,42 @@ in um from the cell origin:
      - VSS
      - 0.2
      - 0.24
+   * - hohta_bias
+     - VDD
+     - 1.85
+     - 74.1
+   * - hohta_bias
+     - VBP
+     - 17.73
+     - 75.6
+   * - hohta_bias
+     - VBR
+     - 28.3
+     - 77.1
+   * - hohta_bias
+     - VSS
+     - 54.3
+     - 65.7
+   * - hohta_bias
+     - RDY
+     - 67.09
+     - 74.6
+   * - hohta_sense
+     - VDD
+     - 10
+     - 60
+   * - hohta_sense
+     - VBP
+     - 10
+     - 52.8
+   * - hohta_sense
+     - VBE
+     - 45
+     - 61
+   * - hohta_sense
+     - VSS
+     - 60
+     - 50.05
 
 .. figure:: plots/hohta_comp.png
 
@@ -518,3 +560,11 @@ in um from the cell origin:
 .. figure:: plots/hohta_schmitt.png
 
    hohta_schmitt (``make layout-png``).
+
+.. figure:: plots/hohta_bias.png
+
+   hohta_bias (``make layout-png``).
+
+.. figure:: plots/hohta_sense.png
+
+   hohta_sense (``make layout-png``).

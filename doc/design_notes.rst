@@ -217,6 +217,18 @@ A failed self-test gave no figure
    fails its rows with figures. The planted low test tap reads a rise of
    100 us at tt (``signoff sim`` of selftest_cold on a patched copy).
 
+Trimmed sweeps that started on the alarm branch
+   In the CI run of commit ecc4b41 the rising sweep after the trim of two
+   mismatch samples at slow_cold (samples 1 and 8) started high: its first
+   fine point, 81.0 C, which the coarse sweep had solved low, solved on the
+   alarm branch when solved afresh, and the trim bench stopped with "sweep
+   starts high". The clear-enable logic that now runs from the comparator's
+   quiet rail had no starting guess, so a fresh solution began with the
+   rail at 0 V and the clear drives undecided. The harness now gives VQ,
+   clr and clrb with the comparator's state, and the same point of sample
+   1 solves low (plain ngspice in signoff's compatibility mode on the CI
+   run's own deck).
+
 Self-test bench of 13 minutes a corner
    One deck ran the cold case and the two cases under the set point, each
    from power-up over 270 us, after two temperature sweeps, and took about

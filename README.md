@@ -126,18 +126,22 @@ reference input, and their drives run away from VBE.
 | TEST | input | self-test: while high, ALARM is forced high through the analog path; raise it only while ALARM is low |
 | ALARM | output | high while the die is over the selected threshold |
 
-An edge on RANGE or on any TRIM bit forces the comparator onto the set tap
-for about 11 us (7.5 to 17 us over the corners, window bench in the CI run
-above), so the decision is made again against the new set point.
-ALARM is held low until RDY, about 20 us after the bias current is
-established and the supply has cleared a supply check. The check trips at
-1.32 to 1.41 V at tt from -40 to 140 C (bench/blocks/bias_supply.spice,
-plain ngspice on the schematic of commit 7c8f298), and at 1.31 to 1.48 V
-over tt, ss and ff (design review R24). RDY falls again when the bias
-current halves (0.23 to 0.27 us later at tt, bench/blocks/bias_rdy_fall.spice
-in the same way) or the supply drops below the check, and then waits
-another 20 us, so after a brown-out the first decision is made against the
-set tap with VBE settled.
+An edge on RANGE, on any TRIM bit or on TEST forces the comparator onto the
+set tap for about 10 us (window and selftest benches in the CI run above),
+so the decision is made again against the new set point. While TEST is
+high the comparator compares VBE with a fixed test tap (0.898 V, above VBE
+at any die temperature), so ALARM rises; when TEST falls the comparator
+decides again against its own set tap. TEST must be raised only while ALARM
+is low, because an alarm held inside its band would be released early, and
+hohta_ctrl refuses a self-test otherwise. ALARM is held low until RDY,
+about 20 us after the bias current is established and the supply has
+cleared a supply check. With the cascoded bias the check trips at 1.32 to
+1.42 V at tt, 1.30 to 1.44 V at ss and 1.34 to 1.41 V at ff from -40 to
+140 C, and RDY falls 0.15 to 0.27 us after the bias current halves
+(bench/blocks/bias_supply.spice and bias_rdy_fall.spice, plain ngspice on
+the bias schematic of commit ecc4b41). RDY then waits another 20 us, so
+after a brown-out the first decision is made against the set tap with VBE
+settled.
 
 ## Commands
 
@@ -171,7 +175,7 @@ each in `build/blocks`.
 | xschem/ | leaf schematics; hohta_taps is typed out by the script beside it, the others are edited as schematics |
 | netlist/ | hohta.spice, the top that joins the six leaves with estimated wire loads |
 | layout/ | one Magic Tcl script for each drawn cell, and the script that draws their pictures |
-| bench/ | ngspice decks of the whole circuit, the trim, bias and model command benches, measure.py; block benches in blocks/, the drawn cells' benches in core/, the review runs in review/ |
+| bench/ | ngspice decks of the whole circuit and of the bias and sense blocks, the trim, bias and model command benches, measure.py; block benches in blocks/, the drawn cells' benches in core/, the review runs in review/ |
 | rtl/ | hohta_ctrl, the controller (SystemVerilog) |
 | verilog/ | hohta.v, the pin-level model of the macro |
 | tb/ | the Icarus bench of hohta_ctrl around hohta.v, and its command bench |
