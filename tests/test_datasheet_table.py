@@ -43,7 +43,7 @@ def test_figures_by_corner_in_either_order(tmp_path):
 def test_sources_of_model_and_logic_rows(tmp_path):
     write_run(tmp_path, [], abouts())
     text = datasheet_table.table(tmp_path, "a run")
-    assert row_lines(text, "model_agree_85")[5] == "model against extracted core"
+    assert row_lines(text, "model_agree_85")[5] == "model against the whole circuit"
     assert row_lines(text, "model_trimmed_low (stretch)")[5] == "model"
     assert row_lines(text, "logic_bench")[5].startswith("Icarus")
 
