@@ -22,7 +22,9 @@ from model.drift import Drift  # noqa: E402
 TRIM_VDD = 1.8
 THRESHOLDS = (85, 125)
 MID_CODE = 16
-DIODE_SWEEP = (30, 150, 1)
+# the diode over every code's trip point in both ranges (up to about 140 C); the
+# cascoded bias bends VBE above 145 C, past what a fourth-order fit holds to 30 uV
+DIODE_SWEEP = (30, 145, 1)
 
 # the self-test tap must lie this far above VBE where VBE is highest
 COLD = -40.0
@@ -158,7 +160,8 @@ xbuffer vdd vss out rdy alarm hohta_schmitt
 cwire alarm vss 20f
 
 * a dc point is solved afresh in signoff's ngspice mode; state 0 holds the set tap, 1 the clear tap
-.nodeset v(out)={{state*supply}} v(xcomp.st2)={{state*supply}} v(xcomp.outb)={{(1-state)*supply}}"""
+.nodeset v(out)={{state*supply}} v(xcomp.st2)={{state*supply}} v(xcomp.outb)={{(1-state)*supply}}
+.nodeset v(xcomp.vq)={{supply}} v(xcomp.clr)={{state*supply}} v(xcomp.clrb)={{(1-state)*supply}}"""
 
 
 def comp_deck(header, netlist, cases, seed=None):

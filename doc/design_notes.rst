@@ -229,6 +229,18 @@ Trimmed sweeps that started on the alarm branch
    1 solves low (plain ngspice in signoff's compatibility mode on the CI
    run's own deck).
 
+Model bench stopped on the new blocks
+   In the same CI run the model bench stopped at every corner before it
+   gave a figure. Its fourth-order diode fit from 30 to 150 C missed the
+   150 C point by 31 to 38 uV against the 30 uV it allows, because the
+   cascoded bias bends VBE at the top of that range; the fit now stops at
+   145 C, above every code's trip point (about 140 C at most), where it
+   holds to 21 to 27 uV. Its comparator decks, like the harness, gave the
+   comparator's state but not its quiet rail and clear drives, so a
+   decision sweep started on the wrong branch at fast_hot and the noise
+   point was not balanced at tt and slow_cold (first-stage gain 3.5 against
+   at least 10); they now give VQ, clr and clrb too.
+
 Self-test bench of 13 minutes a corner
    One deck ran the cold case and the two cases under the set point, each
    from power-up over 270 us, after two temperature sweeps, and took about

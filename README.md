@@ -43,49 +43,44 @@ VBR (bias) ----------------->| ~10 us timer |
 
 ## Results
 
-Whole circuit, with hohta_comp and hohta_schmitt extracted from their
-layouts (capacitance only) and the other four blocks as schematics with the
-estimated wire loads of netlist/hohta.spice. Each figure comes from the
-named bench of `signoff/hohta.toml` at the named corner, in the `signoff
-run` of `.ci/run` on a clean clone of commit 6a8a688 (SIGNOFF PASS on both
-configurations, exit 0, 25.1 minutes on 8 cores); slow_cold is ss,
+The tables below come from two runs, named in each. The full table of the
+specification's rows, from the last complete sign-off run (commit 6a8a688,
+before the margins were closed), is in the datasheet. The figures of the
+present circuit come from the `signoff run` of `.ci/run` on a clean clone
+of commit ecc4b41 (hohta_comp, hohta_schmitt, hohta_bias and hohta_sense
+extracted from their layouts, capacitance only; hohta_taps and hohta_rearm
+schematic, with the estimated wire loads of netlist/hohta.spice). That run
+found three faults, mended after it (design notes): two trim samples and
+the falling func sweep at slow_cold started on the alarm branch, and the
+model bench stopped at every corner. The model bench still stops on the
+present commit and its rows are in `signoff/pending`. slow_cold is ss,
 1.62 V, high resistors and capacitors, and fast_hot is ff, 1.98 V, low
-ones. Trip, chatter, response and supply benches set the die temperature
-themselves. The trip error rows have 10 fixed-seed mismatch samples at each
-corner.
+ones.
 
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -0.58 to +0.03 / -0.83 to -0.33 C | -1.23 to -0.38 / -1.53 to -0.58 C | -0.23 to +0.42 / -0.53 to +0.32 C |
-| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.40 / 6.30 C | 6.45 / 6.30 C | 6.45 / 6.35 C |
+| trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -1.43 to -0.13 / -1.03 to +0.02 C | -0.68 to -0.18 / -2.58 to -0.08 C (8 samples) | -0.83 to -0.03 / -0.98 to -0.08 C |
+| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.35 / 6.35 C | see below / 5.95 C | 6.50 / 5.80 C |
+| untrimmed trip, code 16 | func.err85_c / err125_c | ±2 C at tt | -0.08 / -0.13 C | | -0.03 / -0.18 C |
+| untrimmed spread, 10 samples (stretch) | func.err85_c / err125_c | ±8 C | -3.03 to +2.43 / -2.98 to +2.73 C | | |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| response, slowest of four | response.*_us | at most 5 us | 1.25 us | 1.45 us | 1.06 us |
-| start-up settling, slowest of six temperatures | startup.settle85_us / settle125_us | at most 50 us | 22.4 / 21.3 us | 24.7 / 24.2 us | 20.4 / 17.4 us |
-| start-up pulses | startup.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| supply current, VDD and VREF | iq.total_ua | at most 12 uA, tt | 5.29 uA | | |
-| function_tt, function (untrimmed, code 16) | func.err85_c / err125_c | ±2 C at tt, ±12 C | +0.08 / -0.28 C | -0.13 / -0.48 C | +0.37 / +0.07 C |
-| bias start-up | bias.start_us | at most 20 us | 0 us | 0 us | 0 us |
-| bias loop, peak return ratio | bias.loop_peak | at most 0.8 | 0.40 | 0.42 | 0.39 |
-| untrimmed spread, 10 samples (stretch) | func.err85_c / err125_c | ±8 C | -3.68 to +2.63 / -3.98 to +2.23 C | | |
-| supply steps 1.62 to 1.98 V, 100 ns and 1 us edges (own rows) | supply.*_edges | 0 | 0 | 0 | 0 |
-| chatter ripple on the active tap (own rows) | chatter.ripple85_mv / ripple125_mv | 0.95 to 1.05 mV | 0.99 / 0.99 mV | 0.98 / 0.98 mV | 1.00 / 1.00 mV |
-| power-up 2 C below the set point (own rows) | startup_band.pulses85 / pulses125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| release after a RANGE or TRIM write (own rows) | rearm.range_release_us / trim_release_us | at most 10 us | 2.38 / 1.87 us | 3.05 / 2.32 us | 1.87 / 1.43 us |
-| re-arm window, every select input and edge (own rows) | window.shortest_us / longest_us | 6 to 25 us | 11.4 / 11.7 us | 16.9 / 17.1 us | 7.5 / 7.6 us |
-| trim reach, smaller of both ranges (own rows) | trim.reach*_cool_c / reach*_hot_c | at least 12 C | 13.4 / 14.2 C | 13.4 / 14.2 C | 13.4 / 14.3 C |
-| trim step, largest and smallest (own rows) | trim.step_max_c / step_min_c | 0.5 to 1 C | 0.92 / 0.89 C | 0.92 / 0.89 C | 0.92 / 0.89 C |
-| clear offset (own rows) | trim.clear_units_min / max | 6.9 to 7.1 units | 7.00 / 7.00 | 7.00 / 7.00 | 7.00 / 7.00 |
+| response, slowest of four | response.*_us | at most 5 us | 1.26 us | 1.43 us | 1.07 us |
+| supply current, VDD and VREF | iq.total_ua | at most 12 uA | 5.53 uA | | |
+| bias start-up / loop return ratio | bias.start_us / loop_peak | 20 us / 0.8 | 0 to 1.05 us / 0.43 to 0.47 | 0 to 3.10 us / 0.43 to 0.47 | 0 us / 0.43 to 0.47 |
+| VBE over 1.62 to 1.98 V, 85 / 125 C (own) | vbe_supply.vbe_shift85_mv / 125 | at most 0.3 mV | 0.237 / 0.249 mV | 0.242 / 0.254 mV | 0.233 / 0.244 mV |
+| VBE kick of a re-arm window (own) | rearm_kick.rearm_kick_mv | at most 0.05 mV | 0.24 uV | 0.22 uV | 0.32 uV |
+| self-test rise at -40 C (own) | selftest_cold.rise85_us / 125 | at most 5 us | 0.56 / 0.60 us | 1.59 / 1.66 us | 0.45 / 0.49 us |
+| self-test, die 2 C under: fall; 0.5 C under: low after (own) | selftest.fall*_us / low*_us | ≤ 10 us / ≥ 100 us | 2.33 to 2.38 / 126.5 us | | |
+| re-arm windows, select inputs and TEST (own) | window.*_us, selftest*.window*_us | 6 to 25 us | 8.8 to 13.6 us | 16.8 to 17.0 us | 6.6 to 10.2 us |
+| release after a RANGE or TRIM write (own) | rearm.range_release_us / trim_release_us | at most 10 us | 2.56 / 2.02 us | 2.94 / 2.48 us | 1.86 / 1.58 us |
+| power-up 2 C under the set point (own) | startup_band.pulses85 / 125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| logic bench, Icarus | logic.failures | 0 | 0 | | |
+| setup / hold slack, slow and fast libraries, 5% derate | flow.* | at least 0 | +8.45 / +0.63 ns, +10.61 / +0.16 ns | | |
 
-The trim search found codes 12 to 20 over the 30 samples.
-
-| row | figure | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| model agreement, code 16, model minus transistors | model.agree85_c / agree125_c | ±0.5 C at tt | +0.02 / +0.01 C | -0.02 / -0.01 C | +0.01 / -0.02 C |
-| trimmed error, model over mismatch (stretch) | model.trimmed_low_c / trimmed_high_c | ±2.5 C | -1.34 to +0.06 C | -1.84 to -0.35 C | -1.07 to +0.40 C |
-| logic bench, Icarus | logic.failures | 0 | 0 failures | | |
-| setup and hold slack, slow library, 5% derate | flow.setup_slow_ns / hold_slow_ns | at least 0 | +7.82 / +0.63 ns | | |
-| setup and hold slack, fast library, 5% derate | flow.setup_fast_ns / hold_fast_ns | at least 0 | +10.67 / +0.16 ns | | |
-| routing violations | flow.route_violations | 0 | 0 | | |
+The slow_cold trip errors are those of the eight samples whose sweeps ran;
+samples 1 and 8 stopped on the alarm branch in that run, and their own
+sweep decks, run again with the mended harness in plain ngspice in
+signoff's compatibility mode, read -0.13 / -2.03 C and -0.18 / -0.83 C.
 
 The model takes its parameters from block simulations of the same run at
 each corner (the diode on its bias, the taps of every code, the
