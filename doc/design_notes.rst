@@ -229,6 +229,30 @@ Trimmed sweeps that started on the alarm branch
    1 solves low (plain ngspice in signoff's compatibility mode on the CI
    run's own deck).
 
+ALARM raised by a supply step 0.5 C under the set point
+   With the die 0.5 C under its own set point, VDD stepped between 1.62 and
+   1.98 V raised ALARM once at 125 C at tt and at both thresholds at
+   fast_hot (supply bench in the CI run of commit ecc4b41, comparator,
+   buffer, bias and sense extracted); the 1 C rows and every clear-point
+   case held. 0.5 C is 0.85 to 1 mV of VBE. The drawn comparator still puts
+   0.29 to 0.38 mV on its reference input, the trees put up to 0.33 mV on
+   VSET, and the bias moves VBE while VBP settles after the edge, so their
+   sum can reach it. Not mended: the rows are in signoff/pending. The
+   comparator's wiring round the first stage (VBP and the common source
+   beside VDD) is the largest part left.
+
+Hysteresis lost in the falling sweep at slow_cold
+   The func bench's falling sweep at slow_cold solves every point inside
+   the 85 C band on the released branch, so it reads a clear point of
+   85.125 C and a hysteresis of 0.05 C (the CI run of commit ecc4b41, and
+   ``signoff sim`` of func at slow_cold with the harness that gives the
+   quiet rail and clear drives). The band holds in transient at the same
+   corner (response release 0.95 us from inside the band, rearm, self-test),
+   so each point solved afresh picks the released state although the
+   nodesets give the alarm state. Before the clear logic ran from the quiet
+   rail the same sweep read 6.45 C. Not mended: the row is in
+   signoff/pending.
+
 Model bench stopped on the new blocks
    In the same CI run the model bench stopped at every corner before it
    gave a figure. Its fourth-order diode fit from 30 to 150 C missed the

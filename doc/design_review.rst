@@ -433,7 +433,8 @@ which are schematic; or a block bench run by ``make crossings``
      - supply_vbe_85 and supply_vbe_125 (vbe_supply bench, both blocks
        extracted, every corner, at most 0.3 mV); bias_vbp_supply and
        sense_supply in hohta_core; the supply-step rows with the die 0.5 C
-       inside its set and clear points
+       inside its set and clear points, of which the set-point cases are
+       not met yet (signoff/pending)
    * - R42
      - low
      - Found in the R40 runs: the comparator's hysteresis switches, with
@@ -446,7 +447,8 @@ which are schematic; or a block bench run by ``make crossings``
        is not mended (design notes).
      - comp_supply_kick (at most 0.4 mV) and comp_supply_flips in
        hohta_core, on the extracted cell; the supply-step rows with the die
-       0.5 C inside its set and clear points
+       0.5 C inside its set and clear points, of which the set-point cases
+       are not met yet
    * - R43
      - low, open
      - Found when the model was compared with the trim search: when ARM

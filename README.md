@@ -60,7 +60,7 @@ ones.
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -1.43 to -0.13 / -1.03 to +0.02 C | -0.68 to -0.18 / -2.58 to -0.08 C (8 samples) | -0.83 to -0.03 / -0.98 to -0.08 C |
-| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.35 / 6.35 C | see below / 5.95 C | 6.50 / 5.80 C |
+| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.35 / 6.35 C | 0.05 C, not met (below) / 5.95 C | 6.50 / 5.80 C |
 | untrimmed trip, code 16 | func.err85_c / err125_c | ±2 C at tt | -0.08 / -0.13 C | | -0.03 / -0.18 C |
 | untrimmed spread, 10 samples (stretch) | func.err85_c / err125_c | ±8 C | -3.03 to +2.43 / -2.98 to +2.73 C | | |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
@@ -76,6 +76,13 @@ ones.
 | power-up 2 C under the set point (own) | startup_band.pulses85 / 125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | logic bench, Icarus | logic.failures | 0 | 0 | | |
 | setup / hold slack, slow and fast libraries, 5% derate | flow.* | at least 0 | +8.45 / +0.63 ns, +10.61 / +0.16 ns | | |
+
+At slow_cold the falling func sweep of the 85 C range solves every point
+inside the band on the released branch, in the CI run and again with the
+mended harness (``signoff sim`` of func at slow_cold), so that hysteresis
+row is open in `signoff/pending`; the band holds in the transient benches
+at slow_cold (response, rearm, self-test). The supply-step rows with the
+die 0.5 C under its set point are open too (one edge at tt and fast_hot).
 
 The slow_cold trip errors are those of the eight samples whose sweeps ran;
 samples 1 and 8 stopped on the alarm branch in that run, and their own
