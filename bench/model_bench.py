@@ -325,7 +325,7 @@ def comparator_noise(folder, header, netlist, vdd, taps, offset):
     return Drift(*sigmas), details
 
 
-def fit_diode(table, name):
+def fit_diode(table, name, bounded_slope=True):
     try:
         fitted = diode_fit.fit(table["temp-sweep"], table["v(vbe)"])
     except ValueError as error:
@@ -333,7 +333,7 @@ def fit_diode(table, name):
     if fitted.residual > 30e-6:
         raise measure.MeasureError(f"{name}: fit misses a point by {fitted.residual * 1e6:.0f} uV")
     slope = float(fitted.slope(85.0))
-    if not -2.5e-3 < slope < -1.5e-3:
+    if bounded_slope and not -2.5e-3 < slope < -1.5e-3:
         raise measure.MeasureError(f"{name}: slope {slope * 1e3:.3f} mV/C at 85 C is out of bounds")
     return fitted
 
@@ -348,14 +348,9 @@ def diodes(folder, header, netlist, vdd):
 def cold_diode(folder, header, netlist, vdd):
     """VBE at -40 C from a fit of hohta_sense on hohta_bias from -40 to 20 C at the corner's supply."""
     run_ngspice(folder, "diode_cold", diode_deck(header, netlist, [("diode_cold", vdd)], COLD_SWEEP))
+    # the fit is centred at 85 C, so its slope there says nothing of a cold sweep
     table = measure.read_table(folder / "diode_cold", ["temp-sweep", "v(vbe)"])
-    try:
-        fitted = diode_fit.fit(table["temp-sweep"], table["v(vbe)"])
-    except ValueError as error:
-        raise measure.MeasureError(f"diode_cold: {error}") from None
-    if fitted.residual > 30e-6:
-        raise measure.MeasureError(f"diode_cold: fit misses a point by {fitted.residual * 1e6:.0f} uV")
-    return float(fitted.voltage(COLD))
+    return float(fit_diode(table, "diode_cold", bounded_slope=False).voltage(COLD))
 
 
 def self_test_tap(folder, header, netlist, vdd):
