@@ -253,6 +253,16 @@ Hysteresis lost in the falling sweep at slow_cold
    rail the same sweep read 6.45 C. Not mended: the row is in
    signoff/pending.
 
+Start-up expected state taken from a point inside the band
+   The start-up bench takes the state that ALARM must settle to from a
+   rising DC sweep that ends on the die temperature. At slow_cold and
+   122 C, inside the 125 C band, that last point solved on the alarm branch
+   in the CI run of commit ecc4b41, so the bench expected ALARM high where
+   it rightly ended low, and the start-up rows lost that run's figures. The
+   expected state should come from the corner's own set point, found by a
+   sweep from outside the band, as the supply and self-test benches do. Not
+   mended: the rows are in signoff/pending.
+
 Model bench stopped on the new blocks
    In the same CI run the model bench stopped at every corner before it
    gave a figure. Its fourth-order diode fit from 30 to 150 C missed the
