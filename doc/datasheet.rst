@@ -402,9 +402,10 @@ microcontroller is in brown-out reset, and the part starts again as at
 power-up, so a die inside the hysteresis band comes back with ALARM low.
 VDD steps between 1.62 and 1.98 V with 100 ns and 1 us edges move no ALARM
 edge with the die 1 C inside its set or clear point. With the die 0.5 C
-under its set point a 100 ns step can still raise ALARM (one edge at 125 C
-at tt, at both thresholds at fast_hot, in the CI run of commit ecc4b41);
-this row is open. Over the same supply range the diode voltage moves by
+inside a trip point a step can still move ALARM (one edge under the 125 C
+set point at tt, under both set points at fast_hot, and over the 125 C
+clear point at slow_cold, in the CI run of commit ecc4b41); these rows are
+open. Over the same supply range the diode voltage moves by
 less than 0.3 mV (0.15 C).
 
 A change of RANGE re-arms the comparator, so the new range decides against

@@ -232,9 +232,9 @@ Trimmed sweeps that started on the alarm branch
 ALARM raised by a supply step 0.5 C under the set point
    With the die 0.5 C under its own set point, VDD stepped between 1.62 and
    1.98 V raised ALARM once at 125 C at tt and at both thresholds at
-   fast_hot (supply bench in the CI run of commit ecc4b41, comparator,
-   buffer, bias and sense extracted); the 1 C rows and every clear-point
-   case held. 0.5 C is 0.85 to 1 mV of VBE. The drawn comparator still puts
+   fast_hot, and with the die 0.5 C over the 125 C clear point released it
+   once at slow_cold (supply bench in the CI run of commit ecc4b41,
+   comparator, buffer, bias and sense extracted); the 1 C rows held. 0.5 C is 0.85 to 1 mV of VBE. The drawn comparator still puts
    0.29 to 0.38 mV on its reference input, the trees put up to 0.33 mV on
    VSET, and the bias moves VBE while VBP settles after the edge, so their
    sum can reach it. Not mended: the rows are in signoff/pending. The

@@ -82,7 +82,8 @@ inside the band on the released branch, in the CI run and again with the
 mended harness (``signoff sim`` of func at slow_cold), so that hysteresis
 row is open in `signoff/pending`; the band holds in the transient benches
 at slow_cold (response, rearm, self-test). The supply-step rows with the
-die 0.5 C under its set point are open too (one edge at tt and fast_hot).
+die 0.5 C inside its trip points are open too (one edge under the set point at tt
+and fast_hot, and over the 125 C clear point at slow_cold).
 
 The slow_cold trip errors are those of the eight samples whose sweeps ran;
 samples 1 and 8 stopped on the alarm branch in that run, and their own
