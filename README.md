@@ -50,10 +50,12 @@ present circuit come from the `signoff run` of `.ci/run` on a clean clone
 of commit ecc4b41 (hohta_comp, hohta_schmitt, hohta_bias and hohta_sense
 extracted from their layouts, capacitance only; hohta_taps and hohta_rearm
 schematic, with the estimated wire loads of netlist/hohta.spice). That run
-found three faults, mended after it (design notes): two trim samples and
-the falling func sweep at slow_cold started on the alarm branch, and the
-model bench stopped at every corner. The model bench still stops on the
-present commit and its rows are in `signoff/pending`. slow_cold is ss,
+ended SIGNOFF FAIL for hohta after 121 minutes on 8 cores shared with other
+runs (hohta_core passed): two trim samples, the falling func sweep and one
+start-up point at slow_cold solved on the wrong branch of the comparator,
+the model bench stopped at every corner, and the 0.5 C supply-step rows
+missed. Every one of those rows is in `signoff/pending` with its reason,
+and the design notes say what was mended after the run. slow_cold is ss,
 1.62 V, high resistors and capacitors, and fast_hot is ff, 1.98 V, low
 ones.
 
