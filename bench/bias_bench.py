@@ -87,9 +87,8 @@ def break_loop(text, cell=CELL, net=LOOP_NET, inner=LOOP_NETS, new_name=LOOP_CEL
 
     Devices are found by their nets, because an extracted netlist renames them and may
     give drain and source in either order. The other gates on net (the current detector,
-    the timer) stay on it. A large
-    inductor back to net keeps the operating point, a large capacitor carries the test
-    signal, and port loop_return shows net itself.
+    the timer) stay on it. A large inductor back to net keeps the operating point, a large
+    capacitor carries the test signal, and port loop_return shows net itself.
     """
     body = extract_subckt(text, cell)
     header = body[0].split()[2:]
