@@ -298,7 +298,10 @@ def self_test(t, alarm, test, vdd):
 
 
 def window_after_test(t, arm, test, vdd):
-    """Re-arm window after TEST falls, and ARM's rises while TEST is high."""
+    """Re-arm window after TEST falls, and ARM's rises while TEST is high.
+
+    An ARM that never rises again reads as the rest of the record, which
+    fails the window's row with a figure."""
     test_edges = logic_edges(t, test, vdd)
     if [direction for _, direction in test_edges] != [1, -1]:
         raise MeasureError("TEST does not rise once and then fall once")
@@ -306,9 +309,7 @@ def window_after_test(t, arm, test, vdd):
     rises = [where for where, direction in logic_edges(t, arm, vdd) if direction > 0]
     held = sum(1 for where in rises if raised < where <= lowered)
     later = [where for where in rises if where > lowered]
-    if not later:
-        raise MeasureError("ARM never rises after TEST falls")
-    return later[0] - lowered, held
+    return (later[0] if later else t[-1]) - lowered, held
 
 
 def applied_code(bits, vdd):

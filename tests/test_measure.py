@@ -595,8 +595,7 @@ def test_window_after_test_known_answer():
     length, rises = measure.window_after_test(t, arm, test, VDD)
     assert length == pytest.approx(11e-6, abs=0.02e-6) and rises == 1
     t, _, test, arm = selftest_case([102e-6, 145e-6], arm_edges=(100.2e-6,))
-    with pytest.raises(MeasureError, match="never rises"):
-        measure.window_after_test(t, arm, test, VDD)
+    assert measure.window_after_test(t, arm, test, VDD) == pytest.approx((130e-6, 0), abs=0.02e-6)
 
 
 def test_selftest_figures_from_files(tmp_path):
