@@ -51,7 +51,7 @@ model-record: netlists layout
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/signoff/model
 	python3 -m model.record build/signoff/model
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }

@@ -1,22 +1,6 @@
 load hohta_bias
 snap internal
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-proc tap {type x0 y0 x1 y1} {
-    rect $type $x0 $y0 $x1 $y1
-    rect locali [expr {$x0 + 0.08}] [expr {$y0 + 0.08}] [expr {$x1 - 0.08}] [expr {$y1 - 0.08}]
-    rect [string map {sd sc} $type] [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
-}
-
-proc mcon {x y} {
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -34,12 +18,6 @@ proc via3 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name x y layer {index 0}} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    if {$index > 0} {port make $index}
 }
 
 # devices, left to right in each row: name model w l drain gate source
@@ -248,16 +226,6 @@ proc track_y {channel net} {
         n {return [expr {$yn0 + 0.5 * $k}]}
         b {return [expr {$yb0 - 0.5 * $k}]}
     }
-}
-
-# metal1 stub from a device to its track, via1 at the track
-proc stub {x y0 y1} {
-    if {$y1 > $y0} {
-        rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y1 + 0.16}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.16}] [expr {$x + 0.13}] $y0
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y1 - 0.13}] [expr {$x + 0.13}] [expr {$y1 + 0.13}]
 }
 
 # draw the devices and their stubs
