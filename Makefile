@@ -8,7 +8,7 @@ REVIEW := bench/review/review.toml
 BLOCKS := hohta_bias hohta_sense hohta_taps hohta_comp hohta_rearm hohta_schmitt
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all typical netlists layout layout-png plots model-record crossings test signoff review review-trim review-r43 review-dip review-hotdip review-range review-band review-spread blocks lock clean
+.PHONY: all typical netlists layout layout-png plots model-record crossings test signoff review review-trim review-r43 review-dip review-hotdip review-range review-band review-spread review-modes blocks lock clean
 
 all: typical
 
@@ -91,6 +91,14 @@ review-band: netlists
 # untrimmed spread with mismatch in one block at a time, plain ngspice at tt
 review-spread: netlists
 	python3 bench/review/spread.py
+
+# code-16 trips by transient probes, in ngspice's standard mode and with the
+# configuration's mode line removed (HSPICE compatibility)
+review-modes: netlists layout
+	@mkdir -p build/review
+	sed '/ngbehavior/d' bench/review/modes.toml > build/review/modes_hsa.toml
+	signoff sim bench/review/modes.toml probe -j 3 --out build/signoff/review.modes_std
+	signoff sim build/review/modes_hsa.toml probe -j 3 --out build/signoff/review.modes_hsa
 
 review-range: netlists
 	signoff sim $(REVIEW) range --corner tt --out build/signoff/review.range

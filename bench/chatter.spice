@@ -9,11 +9,10 @@ hohta chatter: the active tap ramped 20 mV in 1 ms through the trip with 1 mV pp
 .include netlist/hohta.spice
 .include bench/harness.spice
 .param vdd=1.8 vref=1.2 range=0
-.param vstart=1.2 vlow=1.2 vhigh=1.2 ripple=0
 
 vdd vdd 0 {vdd}
-vramp ramp 0 dc {vstart} pwl(0 {vstart} 20u {vstart} 40u {vlow} 100u {vlow} 1.1m {vhigh} 1.12m {vhigh})
-vripple vref_src ramp dc 0 ac 1 sin(0 {ripple} 100k)
+vramp ramp 0 dc {vref} pwl(0 {vref} 20u {vref} 40u {vref} 100u {vref} 1.1m {vref} 1.12m {vref})
+vripple vref_src ramp dc 0 ac 1 sin(0 0 100k)
 vrange range_src 0 {range*vdd}
 vtrim4 trim4_src 0 {vdd}
 vtrim3 trim3_src 0 0
@@ -34,17 +33,26 @@ rquiet quiet 0 1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(window) v(quiet) v(xdut.vbe) v(xdut.vset) v(vref_src)
+save v(alarm) v(window) v(quiet) v(xdut.vbe) v(xdut.vset) v(vref_src) v(vdd)
 
+* sources move by alter, since a reset parses the circuit again; the dc values
+* set each operating point, the pwl and sine the transient after it
 foreach case 85 125
-  if $case = 125
-    alterparam range=1
-    reset
-  end
   option temp=$case
+  if $case = 125
+    alter vramp = $vnominal
+    alter @vripple[sin] = [ 0 0 100k ]
+    alter vrange = $vsupply
+  end
 
   * tap positions from the diode voltage at this temperature
   op
+  if $case = 85
+    let value = v(vref_src)
+    set vnominal = "$&value"
+    let value = v(vdd)
+    set vsupply = "$&value"
+  end
   let vbe = v(xdut.vbe)
   let ratio = v(xdut.vset) / v(vref_src)
   let start = (vbe - 0.040) / ratio
@@ -53,28 +61,19 @@ foreach case 85 125
   set start = "$&start"
   set low = "$&low"
   set high = "$&high"
-  alterparam vstart = $start
-  reset
-  option temp=$case
+  alter vramp = $start
 
   * the string and the tap capacitors attenuate the ripple, so its source is
   * sized from the tap's own response at 100 kHz, released state
   ac lin 1 100k 100k
   let ripple = 0.0005 / mag(v(xdut.vset))
   set ripple = "$&ripple"
-  alterparam vlow = $low
-  alterparam vhigh = $high
-  alterparam ripple = $ripple
-  reset
-  option temp=$case
+  alter @vramp[pwl] = [ 0 $start 20u $start 40u $low 100u $low 1.1m $high 1.12m $high ]
+  alter @vripple[sin] = [ 0 $ripple 100k ]
 
   * released first: VCLR lies below VBE at the start
   tran 0.2u 1.12m 0 0.5u
   wrdata chatter_$case v(alarm) v(window) v(quiet) v(xdut.vset)
-  alterparam vstart = 1.2
-  alterparam vlow = 1.2
-  alterparam vhigh = 1.2
-  alterparam ripple = 0
 end
 .endc
 .end

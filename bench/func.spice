@@ -1,4 +1,4 @@
-hohta func: trip points and hysteresis at mid code, both ranges, dc temperature sweeps
+hohta func: trip points and hysteresis at mid code, both ranges, dc temperature sweeps confirmed by transient probes
 .lib sky130.lib.spice tt
 .include build/netlist/hohta_bias.spice
 .include build/netlist/hohta_sense.spice
@@ -11,7 +11,10 @@ hohta func: trip points and hysteresis at mid code, both ranges, dc temperature 
 .param vdd=1.8 vref=1.2 range=0
 
 vdd vdd 0 {vdd}
-vref vref_src 0 {vref}
+* a probe moves the first point of this pwl so that its operating point has one
+* state only, then VREF comes back over 4 us; a dc value here would take the
+* place of that point in the operating point
+vref vref_src 0 pwl(0 {vref} 1u {vref} 5u {vref})
 vrange range_src 0 {range*vdd}
 vtrim4 trim4_src 0 {vdd}
 vtrim3 trim3_src 0 0
@@ -24,69 +27,79 @@ vtest test_src 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(vdd)
+save v(alarm) v(vdd) i(vdd) v(vref_src)
 
+* every sweep runs before the first transient: a dc sweep that follows a
+* transient in the same run flipped 0.15 C late at tt
+* vectors belong to the plot they are made in, so levels are kept as variables
+set first = 55
+set last = 107
+set sweep_name = func_up_85
+source bench/set_point.ngs
+set sweep_name = func_down_85
+source bench/clear_point.ngs
+set set85 = "$setpoint"
+set clear85 = "$clearpoint"
+let value = v(vref_src)[0]
+set vnominal = "$&value"
+let value = 0.95 * v(vref_src)[0]
+set vlow = "$&value"
+let value = 1.05 * v(vref_src)[0]
+set vhigh = "$&value"
+let value = v(vdd)[0]
+set vsupply = "$&value"
+
+alter vrange = $vsupply
+set first = 95
+set last = 147
+set sweep_name = func_up_125
+source bench/set_point.ngs
+set sweep_name = func_down_125
+source bench/clear_point.ngs
+set set125 = "$setpoint"
+set clear125 = "$clearpoint"
+echo "func: set points $set85 and $set125 C, clear points $clear85 and $clear125 C"
+
+* each trip confirmed by a pair of transient probes 0.1 C either side, each
+* from the state that the sweep held there, reached through VREF 5% off
 foreach threshold 85 125
-  if $threshold = 125
-    alterparam range=1
+  if $threshold = 85
+    alter vrange = 0
+    set setpoint = "$set85"
+    set clearpoint = "$clear85"
+  else
+    alter vrange = $vsupply
+    set setpoint = "$set125"
+    set clearpoint = "$clear125"
   end
-  alterparam state=0
-  reset
-  let low = $threshold - 30
-  let high = $threshold + 22
-  set low = "$&low"
-  set high = "$&high"
 
-  * 2 C sweeps from outside the band bracket both edges: past the last low
-  * point on the way up, and past the last high point on the way down
-  dc temp $low $high 2
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let past_set = $low + 2 * vecmax((v(alarm) lt half) * index) + 2
-  set past_set = "$&past_set"
-  alterparam state=1
-  reset
-  dc temp $high $low -2
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let past_clear = $high - 2 * vecmax((v(alarm) gt half) * index) - 2
-  set past_clear = "$&past_clear"
-  echo "coarse: set below $past_set, clear above $past_clear"
+  let value = $setpoint - 0.1
+  set probe_temp = "$&value"
+  alter @vref[pwl] = [ 0 $vlow 1u $vlow 5u $vnominal ]
+  option temp=$probe_temp
+  tran 0.1u 35u 0 0.2u
+  wrdata probe_set_under_$threshold v(alarm) v(vref_src)
 
-  * 0.05 C sweeps over each bracket, in the direction of the coarse sweep that
-  * found it, from the coarse point that held the starting state: a point
-  * inside the band can fall onto either branch, and the same point solves
-  * the same way again. A coarse point on the other branch can also end the
-  * bracket one step early; the fine sweep then ends on its starting state
-  * and is run again 2.5 C longer
-  let first = $past_set - 2
-  let last = $past_set + 0.1
-  set first = "$&first"
-  set last = "$&last"
-  alterparam state=0
-  reset
-  dc temp $first $last 0.05
-  let final = v(alarm)[length(v(alarm)) - 1]
-  if final < v(vdd)[0] / 2
-    let last = $last + 2.5
-    set last = "$&last"
-    dc temp $first $last 0.05
-  end
-  wrdata func_up_$threshold v(alarm)
-  let first = $past_clear + 2
-  let last = $past_clear - 0.1
-  set first = "$&first"
-  set last = "$&last"
-  alterparam state=1
-  reset
-  dc temp $first $last -0.05
-  let final = v(alarm)[length(v(alarm)) - 1]
-  if final > v(vdd)[0] / 2
-    let last = $last - 2.5
-    set last = "$&last"
-    dc temp $first $last -0.05
-  end
-  wrdata func_down_$threshold v(alarm)
+  let value = $setpoint + 0.1
+  set probe_temp = "$&value"
+  alter @vref[pwl] = [ 0 $vlow 1u $vlow 5u $vnominal ]
+  option temp=$probe_temp
+  tran 0.1u 35u 0 0.2u
+  wrdata probe_set_over_$threshold v(alarm) v(vref_src)
+
+  let value = $clearpoint + 0.1
+  set probe_temp = "$&value"
+  alter @vref[pwl] = [ 0 $vhigh 1u $vhigh 5u $vnominal ]
+  option temp=$probe_temp
+  tran 0.1u 35u 0 0.2u
+  wrdata probe_clear_over_$threshold v(alarm) v(vref_src)
+
+  let value = $clearpoint - 0.1
+  set probe_temp = "$&value"
+  alter @vref[pwl] = [ 0 $vhigh 1u $vhigh 5u $vnominal ]
+  option temp=$probe_temp
+  tran 0.1u 35u 0 0.2u
+  wrdata probe_clear_under_$threshold v(alarm) v(vref_src)
 end
 .endc
 .end

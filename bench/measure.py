@@ -19,6 +19,11 @@ import numpy as np
 HIGH = 0.7
 LOW = 0.3
 
+# supply current of a running bias at the first point of a whole-circuit sweep,
+# every corner from -40 to 140 C
+BIAS_CURRENT = (2e-6, 20e-6)
+PROBE_SETTLED = 10e-6
+
 
 class MeasureError(Exception):
     """A waveform is missing, garbled, or does not show what the case needs."""
@@ -102,30 +107,70 @@ def state_at(x, y, vdd, at):
     raise MeasureError(f"undecided logic level {level * vdd:.3f} V at {at:g}")
 
 
-def trip_point(temperature, alarm, vdd, rising):
-    """Trip temperature of a sweep that starts outside the band.
+def trip_point(temperature, alarm, vdd, rising, current=None):
+    """Trip temperature of a sweep that starts outside the band and carries its state.
 
-    The trip is the last edge towards the state the sweep must end in: the
-    temperature past which ALARM keeps that state at every point. Plain
-    ngspice follows one branch and shows a single edge. In signoff's HSPICE
-    compatibility mode a point inside the band can fall to the other branch,
-    so extra edges there are solver artefacts and are counted apart.
+    The sweep must start in the state it leaves, end in the other, and make
+    exactly one edge. A sweep whose points are solved afresh can fall onto the
+    other branch inside the band and flip more than once; that is the
+    solver's choice and not a trip, so it is refused. Where the supply current
+    is given, the first point must also draw a running bias's current, since
+    the bias has another solution that draws next to none.
     """
     start, end = ("low", "high") if rising else ("high", "low")
     if (temperature[-1] > temperature[0]) != rising:
         raise MeasureError(f"the sweep runs {'down' if rising else 'up'}, not {'up' if rising else 'down'}")
+    if current is not None:
+        drawn = -current[0]
+        if not BIAS_CURRENT[0] <= drawn <= BIAS_CURRENT[1]:
+            raise MeasureError(f"the sweep starts with {drawn * 1e6:.3g} uA from VDD: the bias is not running")
     if state_at(temperature, alarm, vdd, temperature[0]) != start:
         raise MeasureError(f"sweep starts {end}, not {start}")
     if state_at(temperature, alarm, vdd, temperature[-1]) != end:
         raise MeasureError(f"sweep ends {start}, not {end}: no trip in the sweep")
-    want = 1 if rising else -1
-    edges = [where for where, direction in logic_edges(temperature, alarm, vdd) if direction == want]
-    return edges[-1]
+    edges = logic_edges(temperature, alarm, vdd)
+    if len(edges) != 1:
+        raise MeasureError(f"the sweep flips {len(edges)} times: it did not carry its state")
+    return edges[0][0]
 
 
-def sweep_edges(temperature, alarm, vdd):
-    """Edges of a sweep; one is a clean trip."""
-    return len(logic_edges(temperature, alarm, vdd))
+def carried_state(temperature, alarm, vdd, current):
+    """ALARM's state at the end of a rising sweep that carries its state from
+    under the band: it must start low with the bias running and flip at most once."""
+    if temperature[-1] <= temperature[0]:
+        raise MeasureError("the sweep does not rise")
+    drawn = -current[0]
+    if not BIAS_CURRENT[0] <= drawn <= BIAS_CURRENT[1]:
+        raise MeasureError(f"the sweep starts with {drawn * 1e6:.3g} uA from VDD: the bias is not running")
+    if state_at(temperature, alarm, vdd, temperature[0]) != "low":
+        raise MeasureError("sweep starts high, not low")
+    edges = logic_edges(temperature, alarm, vdd)
+    if len(edges) > 1:
+        raise MeasureError(f"the sweep flips {len(edges)} times: it did not carry its state")
+    return state_at(temperature, alarm, vdd, temperature[-1])
+
+
+def swept_trip(folder, name, vdd, rising):
+    """Trip point from a set-point or clear-point sweep file (temperature, ALARM, supply current)."""
+    sweep = read_table(folder / name, ["temp-sweep", "v(alarm)", "i(vdd)"])
+    return trip_point(sweep["temp-sweep"], sweep["v(alarm)"], vdd, rising, sweep["i(vdd)"])
+
+
+def probe(t, alarm, vref, vdd, start):
+    """Final ALARM state of a transient probe at a fixed die temperature.
+
+    The probe starts from an operating point that VREF has moved outside the
+    band, in the state start, and VREF then returns. ALARM must hold its final
+    state over the last 10 us, or the probe did not decide.
+    """
+    if abs(vref[-1] - vref[0]) < 0.01 * abs(vref[-1]):
+        raise MeasureError("VREF does not move in the probe")
+    if state_at(t, alarm, vdd, t[0]) != start:
+        raise MeasureError(f"the probe starts {state_at(t, alarm, vdd, t[0])}, not {start}")
+    final = state_at(t, alarm, vdd, t[-1])
+    if t[-1] - t[0] < PROBE_SETTLED or any(where > t[-1] - PROBE_SETTLED for where, _ in logic_edges(t, alarm, vdd)):
+        raise MeasureError(f"ALARM still moves in the last {PROBE_SETTLED * 1e6:g} us of the probe")
+    return final
 
 
 def window(x, marker):
@@ -386,17 +431,23 @@ def each_threshold(case):
     return run
 
 
+# the state each probe must end in: 0.1 C under and over the set point, over
+# and under the clear point
+PROBES = (("set_under", "low", "low"), ("set_over", "low", "high"),
+          ("clear_over", "high", "high"), ("clear_under", "high", "low"))
+
+
 @each_threshold
 def figures_func(folder, vdd, threshold):
-    up = read_table(folder / f"func_up_{threshold}", ["temp-sweep", "v(alarm)"])
-    down = read_table(folder / f"func_down_{threshold}", ["temp-sweep", "v(alarm)"])
-    rise = trip_point(up["temp-sweep"], up["v(alarm)"], vdd, rising=True)
-    fall = trip_point(down["temp-sweep"], down["v(alarm)"], vdd, rising=False)
-    extra = (sweep_edges(up["temp-sweep"], up["v(alarm)"], vdd)
-             + sweep_edges(down["temp-sweep"], down["v(alarm)"], vdd) - 2)
+    rise = swept_trip(folder, f"func_up_{threshold}", vdd, True)
+    fall = swept_trip(folder, f"func_down_{threshold}", vdd, False)
+    misses = 0
+    for case, start, end in PROBES:
+        wave = read_table(folder / f"probe_{case}_{threshold}", ["time", "v(alarm)", "v(vref_src)"])
+        misses += probe(wave["time"], wave["v(alarm)"], wave["v(vref_src)"], vdd, start) != end
     return {f"set{threshold}_c": rise, f"clear{threshold}_c": fall,
             f"err{threshold}_c": rise - threshold, f"hyst{threshold}_c": rise - fall,
-            f"solver_edges{threshold}": extra}
+            f"probe_misses{threshold}": misses}
 
 
 @each_threshold
@@ -411,7 +462,8 @@ def figures_chatter(folder, vdd, threshold):
 
 @each_threshold
 def figures_supply(folder, vdd, threshold):
-    figures = {}
+    figures = {f"set{threshold}_c": swept_trip(folder, f"supply_up_{threshold}", vdd, True),
+               f"clear{threshold}_c": swept_trip(folder, f"supply_down_{threshold}", vdd, False)}
     for margin, suffix in (("supply", ""), ("supply_inner", "_inner")):
         for case, state in (("set", "low"), ("clear", "high")):
             wave = read_table(folder / f"{case}_{margin}_{threshold}", ["time", "v(alarm)", "v(window)"])
@@ -434,9 +486,8 @@ def figures_response(folder, vdd, threshold):
 
 
 def startup_case(folder, vdd, threshold, prefix):
-    sweep = read_table(folder / f"{prefix}_dc_{threshold}", ["temp-sweep", "v(alarm)"])
-    expect_high = state_at(sweep["temp-sweep"], sweep["v(alarm)"], vdd,
-                           sweep["temp-sweep"][-1]) == "high"
+    sweep = read_table(folder / f"{prefix}_dc_{threshold}", ["temp-sweep", "v(alarm)", "i(vdd)"])
+    expect_high = carried_state(sweep["temp-sweep"], sweep["v(alarm)"], vdd, sweep["i(vdd)"]) == "high"
     wave = read_table(folder / f"{prefix}_{threshold}", ["time", "v(alarm)", "v(vdd)"])
     ramp_end = supply_ramp_end(wave["time"], wave["v(vdd)"])
     return startup(wave["time"], wave["v(alarm)"], vdd, ramp_end, expect_high)
@@ -450,8 +501,9 @@ def figures_startup(folder, vdd, threshold):
 
 @each_threshold
 def figures_startup_band(folder, vdd, threshold):
+    setpoint = swept_trip(folder, f"band_up_{threshold}", vdd, True)
     _, pulses = startup_case(folder, vdd, threshold, "band")
-    return {f"pulses{threshold}": pulses}
+    return {f"set{threshold}_c": setpoint, f"pulses{threshold}": pulses}
 
 
 def average(t, y, start, stop):
@@ -474,6 +526,7 @@ def figures_rearm(folder, vdd):
     figures, errors = {}, []
     for case, stimulus in (("range", "v(range_src)"), ("trim", "v(trim3_src)")):
         try:
+            figures[f"{case}_set_c"] = swept_trip(folder, f"rearm_up_{case}", vdd, True)
             wave = read_table(folder / f"rearm_{case}", ["time", "v(alarm)", stimulus])
             t_write = step_time(wave["time"], wave[stimulus])
             figures[f"{case}_release_us"] = 1e6 * release(wave["time"], wave["v(alarm)"], vdd, t_write)
@@ -552,7 +605,8 @@ def figures_selftest_cold(folder, vdd, threshold):
 
 @each_threshold
 def figures_selftest(folder, vdd, threshold):
-    return selftest_cases(folder, vdd, threshold, ("below", "near"))
+    setpoint = swept_trip(folder, f"selftest_up_{threshold}", vdd, True)
+    return {f"set{threshold}_c": setpoint, **selftest_cases(folder, vdd, threshold, ("below", "near"))}
 
 
 def figures_window(folder, vdd):

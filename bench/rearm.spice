@@ -9,14 +9,14 @@ hohta rearm: a RANGE or TRIM write on a hot die remakes the decision against the
 .include netlist/hohta.spice
 .include bench/harness.spice
 .param vdd=1.8 vref=1.2 ramp=10u write=100u
-.param range=0 high4=1 high3=0 range_step=0 trim_step=0
 
-* power-up at code 16 and RANGE 0, then one write; dc values serve the sweeps
+* power-up at code 16 and RANGE 0, then one write that each case sets with
+* alter; dc values serve the sweeps
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vref vref_src 0 dc {vref} pwl(0 0 {ramp} {vref})
-vrange range_src 0 dc {range*vdd} pwl(0 0 {write} 0 {write+1n} {range_step*vdd})
-vtrim4 trim4_src 0 dc {high4*vdd} pwl(0 0 {ramp} {vdd} {write} {vdd} {write+1n} {(1-trim_step)*vdd})
-vtrim3 trim3_src 0 dc {high3*vdd} pwl(0 0 {write} 0 {write+1n} {trim_step*vdd})
+vrange range_src 0 dc {vdd} pwl(0 0 {write} 0 {write+1n} 0)
+vtrim4 trim4_src 0 dc {vdd} pwl(0 0 {ramp} {vdd} {write} {vdd} {write+1n} {vdd})
+vtrim3 trim3_src 0 dc 0 pwl(0 0 {write} 0 {write+1n} 0)
 vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
@@ -26,58 +26,44 @@ vtest test_src 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(vdd) v(range_src) v(trim3_src)
+save v(alarm) v(vdd) i(vdd) v(range_src) v(trim3_src)
 
-* RANGE 0 to 1 one degree below this corner's 125 C set point; the set points are the
-* last low point of rising sweeps, because signoff's ngspice can drop single points
-* inside the band onto the other branch
-alterparam range=1
-reset
-dc temp 95 150 1
-let half = v(vdd)[0] / 2
-let index = vector(length(v(alarm)))
-let past_set = 95 + vecmax((v(alarm) lt half) * index) + 1
-let fine_first = past_set - 2
-set past_set = "$&past_set"
-set fine_first = "$&fine_first"
-dc temp $fine_first $past_set 0.05
-let half = v(vdd)[0] / 2
-let index = vector(length(v(alarm)))
-let setpoint = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 1)
-let die = setpoint - 1
-set die = "$&die"
-echo "range write: 125 C set point $&setpoint C, die at $die C"
-alterparam range=0
-alterparam range_step=1
-reset
-option temp=$die
+* both set points come before the transients, since a dc sweep that follows a
+* transient in the same run flipped 0.15 C late
+
+* RANGE 0 to 1 one degree below this corner's 125 C set point; the deck
+* starts on RANGE 1
+set first = 95
+set last = 150
+set sweep_name = rearm_up_range
+source bench/set_point.ngs
+let value = v(vdd)[0]
+set vsupply = "$&value"
+let value = $setpoint - 1
+set die_range = "$&value"
+echo "range write: 125 C set point $setpoint C, die at $die_range C"
+
+* code 16 to 8 one degree below the set point of code 8, inside its band
+alter vrange = 0
+alter vtrim4 = 0
+alter vtrim3 = $vsupply
+set first = 55
+set last = 120
+set sweep_name = rearm_up_trim
+source bench/set_point.ngs
+let value = $setpoint - 1
+set die_trim = "$&value"
+echo "trim write: code 8 set point $setpoint C, die at $die_trim C"
+
+alter @vrange[pwl] = [ 0 0 100u 0 100.001u $vsupply ]
+option temp=$die_range
 tran 20n 160u 0 0.2u uic
 wrdata rearm_range v(alarm) v(range_src)
 
-* code 16 to 8 one degree below the set point of code 8, inside its band
-alterparam range_step=0
-alterparam high4=0
-alterparam high3=1
-reset
-dc temp 55 120 1
-let half = v(vdd)[0] / 2
-let index = vector(length(v(alarm)))
-let past_set = 55 + vecmax((v(alarm) lt half) * index) + 1
-let fine_first = past_set - 2
-set past_set = "$&past_set"
-set fine_first = "$&fine_first"
-dc temp $fine_first $past_set 0.05
-let half = v(vdd)[0] / 2
-let index = vector(length(v(alarm)))
-let setpoint = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 1)
-let die = setpoint - 1
-set die = "$&die"
-echo "trim write: code 8 set point $&setpoint C, die at $die C"
-alterparam high4=1
-alterparam high3=0
-alterparam trim_step=1
-reset
-option temp=$die
+alter @vrange[pwl] = [ 0 0 100u 0 100.001u 0 ]
+alter @vtrim4[pwl] = [ 0 0 10u $vsupply 100u $vsupply 100.001u 0 ]
+alter @vtrim3[pwl] = [ 0 0 100u 0 100.001u $vsupply ]
+option temp=$die_trim
 tran 20n 160u 0 0.2u uic
 wrdata rearm_trim v(alarm) v(trim3_src)
 .endc

@@ -9,10 +9,9 @@ hohta response: a 2 C step of the diode voltage across the active trip point, bo
 .include netlist/hohta.spice
 .include bench/harness.spice
 .param vdd=1.8 vref=1.2 range=0
-.param vstart=1.2 vhold=1.2 itest=0 istep=0
 
 vdd vdd 0 {vdd}
-vref vref_src 0 dc {vstart} pwl(0 {vstart} 20u {vstart} 30u {vhold})
+vref vref_src 0 dc {vref} pwl(0 {vref} 20u {vref} 30u {vref})
 vrange range_src 0 {range*vdd}
 vtrim4 trim4_src 0 {vdd}
 vtrim3 trim3_src 0 0
@@ -22,7 +21,7 @@ vtrim0 trim0_src 0 0
 vtest test_src 0 0
 
 * current drawn from the diode node, stepped with a 10 ns edge
-iinject xdut.vbe 0 dc {itest} pwl(0 {itest} 60u {itest} 60.01u {istep})
+iinject xdut.vbe 0 dc 0 pwl(0 0 60u 0 60.01u 0)
 * copy of the step for the measurement
 vstep step 0 pwl(0 0 60u 0 60.01u 1)
 rstep step 0 1meg
@@ -33,12 +32,11 @@ set wr_vecnames
 set wr_singlescale
 save v(alarm) v(step) v(xdut.vbe) v(xdut.vset) v(xdut.vclr) v(vref_src)
 
+* sources move by alter, since a reset parses the circuit again; the dc values
+* set each operating point, the pwls the transient after it
 foreach threshold 85 125
-  if $threshold = 125
-    alterparam range=1
-  end
-  alterparam itest = 0
-  reset
+  alter vref = 1.2
+  alter iinject = 0
 
   * diode voltage, one degree of it, and the tap ratios at this temperature
   let above = $threshold + 1
@@ -46,6 +44,10 @@ foreach threshold 85 125
   op
   let value = v(xdut.vbe)
   set vbe_above = "$&value"
+  if $threshold = 125
+    let value = v(vdd)
+    alter vrange = $&value
+  end
   option temp=$threshold
   op
   let value = v(xdut.vbe)
@@ -58,23 +60,17 @@ foreach threshold 85 125
   set degree = "$&value"
 
   * current for a 2 C step, a linear estimate and one correction each way
-  alterparam itest = 50n
-  reset
-  option temp=$threshold
+  alter iinject = 50n
   op
   let value = 50e-9 * 2 * $degree / ($vbe - v(xdut.vbe))
   set pull = "$&value"
-  alterparam itest = $pull
-  reset
-  option temp=$threshold
+  alter iinject = $pull
   op
   let value = $pull * 2 * $degree / ($vbe - v(xdut.vbe))
   set pull = "$&value"
   let value = -$pull
   set push = "$&value"
-  alterparam itest = $push
-  reset
-  option temp=$threshold
+  alter iinject = $push
   op
   let value = $push * 2 * $degree / (v(xdut.vbe) - $vbe)
   set push = "$&value"
@@ -84,12 +80,10 @@ foreach threshold 85 125
   set start = "$&value"
   let value = ($vbe - $degree) / $set_ratio
   set hold = "$&value"
-  alterparam itest = 0
-  alterparam istep = $pull
-  alterparam vstart = $start
-  alterparam vhold = $hold
-  reset
-  option temp=$threshold
+  alter iinject = 0
+  alter @iinject[pwl] = [ 0 0 60u 0 60.01u $pull ]
+  alter vref = $start
+  alter @vref[pwl] = [ 0 $start 20u $start 30u $hold ]
   tran 5n 100u 0 20n
   wrdata response_assert_$threshold v(alarm) v(step)
 
@@ -98,17 +92,11 @@ foreach threshold 85 125
   set start = "$&value"
   let value = ($vbe + $degree) / $clear_ratio
   set hold = "$&value"
-  alterparam istep = $push
-  alterparam vstart = $start
-  alterparam vhold = $hold
-  reset
-  option temp=$threshold
+  alter @iinject[pwl] = [ 0 0 60u 0 60.01u $push ]
+  alter vref = $start
+  alter @vref[pwl] = [ 0 $start 20u $start 30u $hold ]
   tran 5n 100u 0 20n
   wrdata response_release_$threshold v(alarm) v(step)
-
-  alterparam istep = 0
-  alterparam vstart = 1.2
-  alterparam vhold = 1.2
 end
 .endc
 .end

@@ -32,9 +32,8 @@ save v(alarm) v(test_src) v(xdut.arm) v(xdut.xcomp.cs) v(vdd)
 
 foreach threshold 85 125
   if $threshold = 125
-    alterparam range=1
+    alter @erange[gain] = 1
   end
-  reset
   tran 20n 150u 0 0.2u uic
   wrdata selftest_cold_$threshold v(alarm) v(test_src) v(xdut.arm) v(xdut.xcomp.cs) v(vdd)
 end

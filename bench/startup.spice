@@ -25,29 +25,36 @@ vtest test_src 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(vdd)
+save v(alarm) v(vdd) i(vdd)
 
-* the state that die temperature and range set: a 2 C rising sweep from below the band
-* (or from above the set point) that ends on the die temperature
-let first = $temp - 40
-let step = 2
-if first lt -41
-  let first = $temp - 1
-  let step = 1
+* the state that die temperature and range set: a 1 C sweep that carries its
+* state up to the die temperature, from under the band or from the die itself;
+* both sweeps come before the transients, since a dc sweep that follows a
+* transient in the same run flipped 0.15 C late
+let value = 55
+if $temp - 1 lt value
+  let value = $temp - 1
 end
-set first = "$&first"
-set step = "$&step"
+set first = "$&value"
+dc temp $first $temp 1
+wrdata startup_dc_85 v(alarm) i(vdd)
+let value = v(vdd)[0]
+set vsupply = "$&value"
+let value = 95
+if $temp - 1 lt value
+  let value = $temp - 1
+end
+set first = "$&value"
+alter vrange = $vsupply
+dc temp $first $temp 1
+wrdata startup_dc_125 v(alarm) i(vdd)
 
-foreach threshold 85 125
-  if $threshold = 125
-    alterparam range=1
-  end
-  reset
-  dc temp $first $temp $step
-  wrdata startup_dc_$threshold v(alarm)
-  option temp=$temp
-  tran 20n 110u 0 0.1u uic
-  wrdata startup_$threshold v(alarm) v(vdd)
-end
+option temp=$temp
+alter vrange = 0
+tran 20n 110u 0 0.1u uic
+wrdata startup_85 v(alarm) v(vdd)
+alter @vrange[pwl] = [ 0 0 10u $vsupply ]
+tran 20n 110u 0 0.1u uic
+wrdata startup_125 v(alarm) v(vdd)
 .endc
 .end

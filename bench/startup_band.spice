@@ -28,43 +28,42 @@ rbelow offset 0 1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(vdd) v(offset)
+save v(alarm) v(vdd) i(vdd) v(offset)
 
+* this corner's set points, the die 2 C under each, and the rising sweeps that
+* check its state, all before the transients, since a dc sweep that follows a
+* transient in the same run flipped 0.15 C late
 foreach threshold 85 125
-  if $threshold = 125
-    alterparam range=1
-  end
-  reset
-  let first = $threshold - 35
-  let last = $threshold + 25
-  set first = "$&first"
-  set last = "$&last"
-
-  * this corner's set point: a 2 C rising sweep from below the band brackets it, a
-  * 0.1 C one over the last 2 C finds it; the last low point counts, because signoff's
-  * ngspice can drop single points inside the band onto the other branch
-  dc temp $first $last 2
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let past_set = $first + 2 * vecmax((v(alarm) lt half) * index) + 2
-  let fine_first = past_set - 2
-  set past_set = "$&past_set"
-  set fine_first = "$&fine_first"
-  dc temp $fine_first $past_set 0.1
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let setpoint = $fine_first + 0.1 * (vecmax((v(alarm) lt half) * index) + 1)
-  let die = setpoint - v(offset)[0]
-  let below = die - 30
-  set die = "$&die"
-  set below = "$&below"
-  echo "band $threshold: set point $&setpoint C, power-up at $die C"
-
+  let value = $threshold - 35
+  set first = "$&value"
+  let value = $threshold + 25
+  set last = "$&value"
+  set sweep_name = band_up_$threshold
+  source bench/set_point.ngs
+  let value = $setpoint - v(offset)[0]
+  set die = "$&value"
+  let value = $setpoint - v(offset)[0] - 30
+  set below = "$&value"
+  echo "band $threshold: set point $setpoint C, power-up at $die C"
   dc temp $below $die 2
-  wrdata band_dc_$threshold v(alarm)
-  option temp=$die
-  tran 20n 110u 0 0.1u uic
-  wrdata band_$threshold v(alarm) v(vdd)
+  wrdata band_dc_$threshold v(alarm) i(vdd)
+  if $threshold = 85
+    set die85 = "$die"
+    let value = v(vdd)[0]
+    set vsupply = "$&value"
+    alter vrange = $vsupply
+  else
+    set die125 = "$die"
+  end
 end
+
+alter vrange = 0
+option temp=$die85
+tran 20n 110u 0 0.1u uic
+wrdata band_85 v(alarm) v(vdd)
+alter @vrange[pwl] = [ 0 0 10u $vsupply ]
+option temp=$die125
+tran 20n 110u 0 0.1u uic
+wrdata band_125 v(alarm) v(vdd)
 .endc
 .end

@@ -8,7 +8,7 @@ hohta supply steps: VDD stepped between 1.62 and 1.98 V on a die 1 C and 0.5 C i
 .include build/netlist/hohta_schmitt.spice
 .include netlist/hohta.spice
 .include bench/harness.spice
-.param vdd=1.8 vref=1.2 range=0 vstart=1.2 fast=100n slow=1u
+.param vdd=1.8 vref=1.2 range=0 fast=100n slow=1u
 
 * the corner's supply, then 1.62, 1.98, 1.62, 1.98 and back, held 30 us each,
 * first with fast edges and then with slow ones
@@ -19,8 +19,9 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd}
 + 340u 1.62 {340u+slow} 1.98 370u 1.98 {370u+slow} {vdd})
 
 * the starting state is reached from outside the band: VREF holds the taps
-* 40 mV away from VBE through start-up, then returns to 1.2 V
-vref vref_src 0 dc {vref} pwl(0 0 10u {vstart} 60u {vstart} 70u {vref})
+* 40 mV away from VBE through start-up, then returns to 1.2 V; each case alters
+* this pwl, and the dc value serves the sweeps and operating points
+vref vref_src 0 dc {vref} pwl(0 0 10u {vref} 60u {vref} 70u {vref})
 
 * logic inputs follow the supply, as a microcontroller's would
 erange range_src 0 vdd 0 {range}
@@ -39,49 +40,39 @@ rwindow window 0 1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(vdd) v(window) v(xdut.vbe) v(xdut.vset) v(vref_src)
+save v(alarm) v(vdd) i(vdd) v(window) v(xdut.vbe) v(xdut.vset) v(vref_src)
+
+* the set and clear points of both ranges come first: a dc sweep that follows
+* a transient in the same run flipped 0.15 C late at tt
+set first = 55
+set last = 107
+set sweep_name = supply_up_85
+source bench/set_point.ngs
+set sweep_name = supply_down_85
+source bench/clear_point.ngs
+set clear85 = "$clearpoint"
+set set85 = "$setpoint"
+alter @erange[gain] = 1
+set first = 95
+set last = 147
+set sweep_name = supply_up_125
+source bench/set_point.ngs
+set sweep_name = supply_down_125
+source bench/clear_point.ngs
+set clear125 = "$clearpoint"
+set set125 = "$setpoint"
+echo "supply: set points $set85 and $set125 C, clear points $clear85 and $clear125 C"
 
 foreach threshold 85 125
-  if $threshold = 125
-    alterparam range=1
+  if $threshold = 85
+    alter @erange[gain] = 0
+    set setpoint = "$set85"
+    set clearpoint = "$clear85"
+  else
+    alter @erange[gain] = 1
+    set setpoint = "$set125"
+    set clearpoint = "$clear125"
   end
-  alterparam vstart = 1.2
-  alterparam state=0
-  reset
-  let low = $threshold - 30
-  let high = $threshold + 22
-  set low = "$&low"
-  set high = "$&high"
-
-  * this corner's own set and clear points: 2 C sweeps from outside the band,
-  * then 0.05 C over each bracket; the last point on the starting branch counts
-  dc temp $low $high 2
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let fine_first = $low + 2 * vecmax((v(alarm) lt half) * index)
-  let fine_last = fine_first + 3
-  set fine_first = "$&fine_first"
-  set fine_last = "$&fine_last"
-  dc temp $fine_first $fine_last 0.05
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let value = $fine_first + 0.05 * (vecmax((v(alarm) lt half) * index) + 0.5)
-  set setpoint = "$&value"
-  alterparam state=1
-  reset
-  dc temp $high $low -2
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let fine_first = $high - 2 * vecmax((v(alarm) gt half) * index)
-  let fine_last = fine_first - 3
-  set fine_first = "$&fine_first"
-  set fine_last = "$&fine_last"
-  dc temp $fine_first $fine_last -0.05
-  let half = v(vdd)[0] / 2
-  let index = vector(length(v(alarm)))
-  let value = $fine_first - 0.05 * (vecmax((v(alarm) gt half) * index) + 0.5)
-  set clearpoint = "$&value"
-  echo "supply $threshold: set point $setpoint C, clear point $clearpoint C"
 
   * die 1 C and then 0.5 C inside each trip point
   foreach margin 1 0.5
@@ -93,31 +84,22 @@ foreach threshold 85 125
     * under the set point, released first
     let value = $setpoint - $margin
     set die = "$&value"
-    alterparam vstart = 1.2
-    alterparam state=0
-    reset
     option temp=$die
     op
-    let value = (v(xdut.vbe) - 0.040) * v(vref_src) / v(xdut.vset)
-    set start = "$&value"
-    alterparam vstart = $start
-    reset
-    option temp=$die
+    let vstart = (v(xdut.vbe) - 0.040) * v(vref_src) / v(xdut.vset)
+    let vnominal = v(vref_src)
+    alter @vref[pwl] = [ 0 0 10u $&vstart 60u $&vstart 70u $&vnominal ]
     tran 20n 400u 0 0.5u uic
     wrdata set_$name v(alarm) v(window)
 
     * over the clear point, in alarm first
     let value = $clearpoint + $margin
     set die = "$&value"
-    alterparam vstart = 1.2
-    reset
     option temp=$die
     op
-    let value = (v(xdut.vbe) + 0.040) * v(vref_src) / v(xdut.vset)
-    set start = "$&value"
-    alterparam vstart = $start
-    reset
-    option temp=$die
+    let vstart = (v(xdut.vbe) + 0.040) * v(vref_src) / v(xdut.vset)
+    let vnominal = v(vref_src)
+    alter @vref[pwl] = [ 0 0 10u $&vstart 60u $&vstart 70u $&vnominal ]
     tran 20n 400u 0 0.5u uic
     wrdata clear_$name v(alarm) v(window)
   end

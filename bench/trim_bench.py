@@ -27,7 +27,7 @@ SETTLE = 100e-6
 DWELL = 45e-6
 START_CODE = 16
 THRESHOLDS = (85, 125)
-SWEEPS = {85: (69, 97), 125: (109, 137)}
+SWEEPS = {85: (65, 101), 125: (105, 141)}
 SPAN_SWEEP = (60, 150)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,58 +101,29 @@ wrdata search v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(tri
 """
 
 
-def sweep_deck(header, netlist, code, vdd, windows=SWEEPS, prefix="trimmed"):
+def sweep_deck(header, netlist, code, vdd, windows=SWEEPS, prefix="trimmed", diode=False):
+    """Rising trip of each range at one code: the set-point search of the plain
+    benches, whose sweeps carry their state and start outside the band. With
+    diode, a last sweep writes the diode voltage over SPAN_SWEEP.
+
+    RANGE moves by alter, because a reset parses the circuit again."""
     bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 {vdd if (code >> bit) & 1 else 0}"
                      for bit in range(4, -1, -1))
     sweeps = []
     for index, threshold in enumerate(THRESHOLDS):
         first, last = windows[threshold]
-        sweeps.append(f"""alterparam range={index}
-alterparam state=0
-reset
+        sweeps.append(f"""alter vrange = {index * vdd:g}
+set first = {first}
+set last = {last}
+set sweep_name = {prefix}_{threshold}
+source {ROOT / 'bench' / 'set_point.ngs'}""")
+    if diode:
+        first, last = SPAN_SWEEP
+        sweeps.append(f"""alter vrange = 0
+save v(xdut.vbe)
 dc temp {first} {last} 2
-let half = v(vdd)[0] / 2
-let index = vector(length(v(alarm)))
-let past_set = {first} + 2 * vecmax((v(alarm) lt half) * index) + 2
-let fine_first = past_set - 2
-set fine_first = "$&fine_first"
-let fine_last = past_set + 0.1
-set fine_last = "$&fine_last"
-reset
-dc temp $fine_first $fine_last 0.05
-let final = v(alarm)[length(v(alarm)) - 1]
-if final < v(vdd)[0] / 2
-  let fine_last = $fine_last + 2.5
-  set fine_last = "$&fine_last"
-  dc temp $fine_first $fine_last 0.05
-end
-wrdata {prefix}_{threshold} v(alarm)""")
+wrdata diode v(xdut.vbe)""")
     return f"""hohta trimmed trip points at code {code}, {vdd} V
-{includes(header, netlist)}
-.param range=0
-
-vdd vdd 0 {vdd}
-vref vref_src 0 1.2
-vrange range_src 0 {{range*{vdd}}}
-vtest test_src 0 0
-{bits}
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(alarm) v(vdd)
-{chr(10).join(sweeps)}
-.endc
-.end
-"""
-
-
-def diode_deck(header, netlist, vdd):
-    """Diode voltage of the whole circuit over temperature."""
-    bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 0" for bit in range(4, -1, -1))
-    first, last = SPAN_SWEEP
-    return f"""hohta diode voltage at {vdd} V
 {includes(header, netlist)}
 
 vdd vdd 0 {vdd}
@@ -165,9 +136,8 @@ vtest test_src 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xdut.vbe)
-dc temp {first} {last} 2
-wrdata diode v(xdut.vbe)
+save v(alarm) v(vdd) i(vdd)
+{chr(10).join(sweeps)}
 .endc
 .end
 """
@@ -305,21 +275,21 @@ def search(folder, header, netlist, die):
     return measure.pick_code(wave["time"], wave["v(alarm)"], bits, wave["v(range_src)"], TRIM_VDD)
 
 
-def trimmed_errors(folder, header, netlist, code, vdd):
-    run_ngspice(folder, "sweep", sweep_deck(header, netlist, code, vdd))
+def trimmed_errors(folder, header, netlist, code, vdd, diode=False):
+    run_ngspice(folder, "sweep", sweep_deck(header, netlist, code, vdd, diode=diode))
     errors = {}
     for threshold in THRESHOLDS:
-        sweep = measure.read_table(folder / f"trimmed_{threshold}", ["temp-sweep", "v(alarm)"])
-        trip = measure.trip_point(sweep["temp-sweep"], sweep["v(alarm)"], vdd, rising=True)
+        sweep = measure.read_table(folder / f"trimmed_{threshold}", ["temp-sweep", "v(alarm)", "i(vdd)"])
+        trip = measure.trip_point(sweep["temp-sweep"], sweep["v(alarm)"], vdd, True, sweep["i(vdd)"])
         errors[threshold] = trip - threshold
     return errors
 
 
 def span(folder, header, netlist, vdd):
+    """Reach and steps from the taps block and the diode sweep of the trimmed-trip deck."""
     taps = folder / "taps"
     if taps.exists():
         taps.unlink()
-    run_ngspice(folder, "diode", diode_deck(header, netlist, vdd))
     run_ngspice(folder, "taps", taps_deck(f".include {header}\n.include {netlist}", vdd))
     diode = measure.read_table(folder / "diode", ["temp-sweep", "v(xdut.vbe)"])
     found = read_taps(taps)
@@ -338,7 +308,7 @@ def main(argv):
         code = search(folder, header, netlist, arguments.die)
         print(f"code = {code}")
         if not arguments.search_only:
-            for threshold, error in trimmed_errors(folder, header, netlist, code, vdd).items():
+            for threshold, error in trimmed_errors(folder, header, netlist, code, vdd, diode=True).items():
                 print(f"err{threshold}_c = {error:.6g}")
             for name, value in span(folder, header, netlist, vdd).items():
                 print(f"{name} = {value:.6g}")

@@ -250,8 +250,9 @@ Hysteresis lost in the falling sweep at slow_cold
    corner (response release 0.95 us from inside the band, rearm, self-test),
    so each point solved afresh picks the released state although the
    nodesets give the alarm state. Before the clear logic ran from the quiet
-   rail the same sweep read 6.45 C. Not mended: the row is in
-   signoff/pending.
+   rail the same sweep read 6.45 C. Mended with the change of simulator
+   mode below: the same corner now reads 6.40 C (85 C) and 6.30 C (125 C),
+   and transient probes 0.1 C either side confirm every trip point.
 
 Start-up expected state taken from a point inside the band
    The start-up bench takes the state that ALARM must settle to from a
@@ -260,8 +261,9 @@ Start-up expected state taken from a point inside the band
    in the CI run of commit ecc4b41, so the bench expected ALARM high where
    it rightly ended low, and the start-up rows lost that run's figures. The
    expected state should come from the corner's own set point, found by a
-   sweep from outside the band, as the supply and self-test benches do. Not
-   mended: the rows are in signoff/pending.
+   sweep from outside the band, as the supply and self-test benches do.
+   Mended with the change of simulator mode below: the expected state now
+   comes from a sweep that carries its state up from under the band.
 
 Model bench stopped on the new blocks
    In the same CI run the model bench stopped at every corner before it
@@ -448,3 +450,53 @@ Trim search stopped at power-up
    At 85 C the part is in alarm with code 16 before the sequence starts, so
    the stop on ALARM high ended the run at once. The stop condition also
    needs the time to be past the first dwell.
+
+Trip points chosen by the solver
+   In signoff's HSPICE compatibility mode every point of a DC sweep is
+   solved afresh, and inside a hysteresis band the circuit has two
+   solutions, so the state at such a point was the solver's choice and no
+   nodeset held it. That gave the 0.05 C hysteresis at slow_cold, the
+   stopped trim samples, the wrong start-up expectation at 122 C and a
+   bias in every trimmed trip: a point inside the band that solves on the
+   alarm branch reads as an early trip, so the tt trimmed errors moved from
+   -0.58..+0.03 C to -1.48..-0.13 C (CI run of commit 81e466f). Every
+   configuration now runs ngspice in its standard mode, where a sweep
+   carries each solution to the next, and every sweep that a figure rests
+   on starts outside the band. A rising set-point sweep steps 1 C up from
+   30 C under the threshold to bracket the flip, then 0.05 C from 10 C
+   under the bracket, so its first point lies under the clear point and
+   has one solution; the clear point is found the same way from above.
+   The post refuses a sweep that does not start in the state it leaves,
+   whose first point draws no bias current, or that flips more than once.
+   func confirms each of its four trips with two transient probes 0.1 C
+   either side, each from an operating point that VREF, 5% off, puts
+   outside the band. At tt the sweeps give 85.025, 78.575, 124.875 and
+   118.525 C with every probe agreeing, and at slow_cold 85.125, 78.725,
+   125.025 and 118.725 C (``signoff sim`` of func, bias, sense, comparator
+   and buffer extracted).
+
+A sweep after a transient flips late
+   With the range changed by alter in place of a reset, func's 125 C sweeps
+   ran after the 85 C probes and read 125.125 C and 118.775 C, 0.25 C above
+   the 124.85 C that transient probes bisect, and two of the four probes
+   disagreed (``signoff sim`` of func at tt). The same sweep run straight
+   after the parse reads 124.875 C, and 125.025 C after one short
+   transient (plain ngspice on that run's deck). The cause inside ngspice
+   was not traced further. Every deck now runs all its sweeps before its
+   first transient.
+
+Standard mode parses the circuit seven times slower
+   Under ngbehavior=std ngspice took 20 s to parse the whole circuit and
+   11.6 s for each reset, against 2.8 s and 1.1 s under hsa (plain ngspice
+   on one deck), while a transient of 35 us takes about 6 s in either
+   mode. Decks therefore make no reset: the range, the trim bits and the
+   VREF steps move by alter, and the trim bench takes its diode sweep from
+   the same deck as its trimmed sweeps instead of a deck of its own.
+
+Probe operating points at the wrong VREF
+   The first func probes all started released, the alarm-state ones
+   included: ngspice takes a source's dc value, where one is given, for the
+   operating point of a transient, not the first point of its pwl. The
+   probes' VREF source has a pwl only, whose first point each probe sets by
+   alter. ``option temp`` in a script read by ``source`` is ignored, so the
+   probes are written out in the deck.

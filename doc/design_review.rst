@@ -23,8 +23,13 @@ to R43, and one reviewer given only the specification, the changed plan
 and the circuit as built found R44 to R47. The fixes of R41 to R43 and the
 self-test follow that plan: the cascode stays inside hohta_bias, VBR is
 the port the plan gives, and the quiet rail of R42 stays inside
-hohta_comp. Each entry names the test or run that
-covers it, and says plainly what is not run yet. Figures name the run that
+hohta_comp. The margins and the self-test as built were then reviewed
+against the circuit and its runs (R48 to R52), and the plan's change that
+followed (trip points of a bistable loop, a CI budget, the supply-step
+paragraph) was reviewed by one reviewer given the specification, the
+changed plan, this table and the tool notes, who found R53 to R57. Each
+entry names the test or run that covers it, and says plainly what is not
+run yet. Figures name the run that
 made them: a row of ``signoff/hohta.toml`` run with ``signoff sim`` at the
 corner given, where hohta_comp and hohta_schmitt are extracted from their
 layouts; a make target of the review runs in ``bench/review/review.toml``,
@@ -508,6 +513,117 @@ which are schematic; or a block bench run by ``make crossings``
      - Accepted. The datasheet states what the test proves and what it
        does not.
      - datasheet, self-test section
+   * - R48
+     - high
+     - Review of the margins as built: in signoff's HSPICE compatibility
+       mode every point of a DC temperature sweep is solved afresh, so
+       inside a hysteresis band the state is the solver's. On the extracted
+       core at slow_cold a falling sweep with the alarm-state nodesets
+       landed released at six of seven points from 85 C down to 79 C; the
+       slow_cold hysteresis read 0.05 C, two trim samples stopped, start-up
+       expected the wrong state at 122 C, the model bench stopped, and the
+       tt trimmed errors moved cool to -1.48..-0.13 C.
+     - Every configuration runs ngspice in its standard mode, where a sweep
+       carries each solution to the next. Every sweep that a figure rests
+       on starts outside the band (1 C to bracket, then 0.05 C from 10 C
+       beyond the bracket), and every sweep comes before the first
+       transient of its run (design notes). The trip finder refuses a sweep
+       that starts in the wrong state, on a stopped bias, or flips more than
+       once.
+     - func, trim, supply, selftest, startup, startup_band and rearm
+       benches; func's probe_misses figures; tests of trip_point,
+       carried_state and probe in tests/test_measure.py (a sweep that flips
+       branch inside the band is refused, a clean one gives its one edge)
+   * - R49
+     - high
+     - Review of the margins as built: .ci/run took 107 minutes in its
+       landing run and 47 on a clean clone beside other work, 10,200 of
+       about 18,700 CPU-seconds in the trim bench.
+     - Continuation sweeps in place of fresh solutions, no reset in any
+       whole-circuit deck (a reset costs 11.6 s in standard mode), the
+       trim bench's diode sweep in its sweep deck, probes only as
+       confirming pairs, and the taps fault on a short bench. Each bench
+       has a CPU budget (README).
+     - the README's table of bench times from the CI run it names
+   * - R50
+     - medium
+     - Review of the margins as built: the 0.5 C supply-step rows miss
+       because VBE itself kicks: at tt, 0.5 C under the 125 C set point,
+       the 100 ns step from 1.98 to 1.62 V pulls VBE down 2.1 mV in 0.24 us
+       while the reference input moves 0.35 mV, and ALARM rises.
+     - Not fixed yet. The later attempt, made with hohta_taps drawn after
+       the early-warning output, makes VBP follow VDD through a fast step,
+       keeps VDD wiring away from VBE and shields the comparator's common
+       source, until VBE moves under 0.2 mV (R56).
+     - vbe_step_85 and vbe_step_125 (vbe_step bench, bias and sense
+       extracted, every corner, at most 0.2 mV): 1.63 to 1.71 mV, pending;
+       supply-step rows with the die 0.5 C inside, pending
+   * - R51
+     - medium
+     - Review of the margins as built: the trim-reversed fault was judged by
+       the model bench, the costliest bench, and went uncaught while that
+       bench stopped.
+     - The fault reverses the trim bits inside hohta_taps and is aimed at
+       the taps bench, which steps every code of the taps block in one DC
+       run.
+     - the fault's row in signoff/hohta.toml
+   * - R52
+     - low
+     - Review of the margins as built: the layout scripts carried their own
+       copies of the same placement and labelling procedures.
+     - layout/procs.tcl holds the shared procedures (rect, tap, mcon, pin,
+       stub, sd, gate, track, dev, tie), sourced by the bias, comparator and
+       sense scripts; the Schmitt script shares none of its variants. Every
+       layer of the four cells XORs empty against the layout before, and
+       the extracted netlists are unchanged (KLayout XOR and ``signoff
+       extract``).
+     - DRC and LVS of every drawn cell in hohta_core
+   * - R53
+     - high
+     - Changed-plan review: a continuation sweep still solves its first
+       point afresh, and the fine sweeps began on a coarse point inside the
+       band, so one could start on the wrong branch and carry it throughout.
+     - Every sweep starts outside the band, and its post checks the first
+       point's state and the supply current of a running bias (2 to 20 uA).
+     - func, trim, supply, selftest, startup, startup_band and rearm
+       posts; tests of trip_point and carried_state
+   * - R54
+     - medium
+     - Changed-plan review: the two simulator modes were compared only on
+       the bias and sense at one corner; one seed draws other parts in the
+       other mode.
+     - Compared before the change by transient probes alone (review runs
+       below): the code-16 trips at the three corners agree to 0.05 C in
+       the two modes, and the untrimmed spreads of ten samples are alike
+       within what ten samples show.
+     - ``make review-modes``; recorded below
+   * - R55
+     - high
+     - Changed-plan review: bisecting every trip with 10 to 20 s probes
+       would fill the CI time.
+     - Sweeps find the trips, and func confirms each of its four trips at
+       every corner with a pair of probes 0.1 C either side.
+     - func.probe_misses85 and probe_misses125 (rows func_confirm_85 and
+       func_confirm_125, every corner, 0); the README's table of bench
+       times
+   * - R56
+     - high
+     - Changed-plan review: the supply-step budget left out the static shift
+       between the supply ends and the taps' own kick; at fast_hot under the
+       125 C set point the terms sum to about 1.1 mV against 0.85 mV.
+     - The 0.5 C rows are budgeted against 0.85 mV with every term: static
+       shift, placement (0.1 mV), VBE's excursion at most 0.2 mV, the
+       reference input's at most 0.2 mV. Not met yet (R50).
+     - vbe_step rows; the reference-input rows and the supply-step rows
+       with the die 0.5 C inside are taken again with hohta_taps drawn
+   * - R57
+     - medium
+     - Changed-plan review: the sense mirror's cascode drains sit on VBE in
+       a well at VDD (about 3.5 fF), and a grounded shield along VBP would
+       slow VBP further.
+     - Part of the later attempt of R50: 6 to 8 pF on VBE, VBP shielded with
+       VDD and the common source with VSS, the VBE step row at fast_hot too.
+     - vbe_step rows at every corner; start-up rows
 
 Review runs
 -----------
@@ -613,6 +729,52 @@ through it and the comparator decides against the set tap until RDY
 rises, 20 us after the supply is back. The revision before the supply check
 (commit a7cbe6a), where RDY stayed high through both dips, gave
 dip.pulses80 = 1 at 0.6 V: ALARM rose after the dip and stayed high.
+
+Simulator modes compared (R54)
+------------------------------
+
+Before every configuration was moved to ngspice's standard mode, the same
+runs were made in both modes with ``make review-modes``: the rising trip of
+the whole circuit at code 16 in both ranges, bisected to 0.1 C by transient
+probes alone (bench/review/trip_probe.spice), at the three corners and for
+the ten mismatch samples at tt. Each probe starts from an operating point
+with the taps 5% low, where only the released state exists, so no DC point
+inside a band enters. The cells are those of CI (comparator, buffer, bias
+and sense extracted), run with ``signoff sim`` on the working tree of
+commit a6db0e1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - run
+     - standard mode
+     - HSPICE compatibility
+   * - tt, 85 / 125 C range
+     - 85.05 / 124.85 C
+     - 85.05 / 124.85 C
+   * - slow_cold
+     - 85.15 / 125.05 C
+     - 85.15 / 125.05 C
+   * - fast_hot
+     - 84.95 / 124.85 C
+     - 84.95 / 124.85 C
+   * - ten samples at tt, 85 C range: mean, standard deviation, range of
+       the error
+     - +0.42, 1.48, -1.65 to +3.45 C
+     - -0.08, 2.14, -3.05 to +2.95 C
+   * - the same, 125 C range
+     - +0.27, 1.42, -1.65 to +3.25 C
+     - -0.19, 2.06, -2.95 to +2.75 C
+
+The nominal trips agree to the bisection's resolution. The samples are
+other parts in the two modes (one seed draws differently), so only their
+spreads compare: the ratio of the two variances, 2.1, lies well inside
+what two sets of ten samples give by chance (an F test at 9 and 9 degrees
+of freedom puts 5% at 3.2), and the means differ by less than one standard
+error. The earlier measurement on the bias and sense alone at ss and -40 C
+gave 1.6 mV of VBP and 22 uV of VBE between the modes, which is 0.01 C of
+trip.
 
 Not taken as faults
 -------------------

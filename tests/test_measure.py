@@ -87,6 +87,14 @@ def sweep(threshold, rising):
     return temperature, alarm
 
 
+def write_sweep(path, trip, rising, shift=0.0):
+    """A set-point (rising) or clear-point (falling) sweep file with a running bias;
+    sweep() works on a 70 to 100 C grid, so other thresholds are shifted."""
+    temperature, alarm = sweep(trip - shift, rising)
+    write_table(path, {"temp-sweep": temperature + shift, "v(alarm)": alarm,
+                       "i(vdd)": -5e-6 + 0 * temperature})
+
+
 def test_trip_point_rising_and_falling():
     temperature, alarm = sweep(85.3, rising=True)
     assert measure.trip_point(temperature, alarm, VDD, rising=True) == pytest.approx(85.3, abs=0.05)
@@ -117,16 +125,66 @@ def test_trip_point_swapped_direction_fails():
         measure.trip_point(temperature, alarm, VDD, rising=True)
 
 
-def test_trip_point_is_the_last_edge_of_a_sweep_with_solver_flips():
-    temperature = np.arange(100, 69.999, -0.05)
-    alarm = np.where(temperature >= 78.55, VDD, 0.0)
-    alarm[(temperature > 83.3) & (temperature < 83.45)] = 0.0
-    assert measure.trip_point(temperature, alarm, VDD, rising=False) == pytest.approx(78.55, abs=0.05)
-    assert measure.sweep_edges(temperature, alarm, VDD) == 3
-    rising = np.arange(70, 100.001, 0.05)
-    alarm = np.where(rising >= 85.0, VDD, 0.0)
-    alarm[(rising > 82.0) & (rising < 82.3)] = VDD
-    assert measure.trip_point(rising, alarm, VDD, rising=True) == pytest.approx(85.0, abs=0.05)
+def test_trip_point_refuses_a_sweep_that_flips_inside_the_band():
+    # released at 83.00 to 83.25 C, high at 82.95 and 83.30 C, then high for good
+    # from 83.55 C: points solved afresh, not a trip
+    temperature = np.round(np.arange(80, 86.001, 0.05), 2)
+    alarm = np.where(temperature >= 83.55, VDD, 0.0)
+    alarm[np.isin(temperature, (82.95, 83.3))] = VDD
+    with pytest.raises(MeasureError, match="flips 5 times"):
+        measure.trip_point(temperature, alarm, VDD, rising=True)
+    falling = np.arange(90, 69.999, -0.05)
+    alarm = np.where(falling >= 78.55, VDD, 0.0)
+    alarm[(falling > 83.3) & (falling < 83.45)] = 0.0
+    with pytest.raises(MeasureError, match="flips 3 times"):
+        measure.trip_point(falling, alarm, VDD, rising=False)
+
+
+def test_trip_point_clean_sweep_gives_its_one_edge():
+    temperature, alarm = sweep(83.55, rising=True)
+    assert measure.trip_point(temperature, alarm, VDD, rising=True) == pytest.approx(83.55, abs=0.03)
+
+
+def test_trip_point_checks_the_bias_at_the_first_point():
+    temperature, alarm = sweep(85.3, rising=True)
+    running = -5e-6 * np.ones_like(temperature)
+    assert measure.trip_point(temperature, alarm, VDD, True, running) == pytest.approx(85.3, abs=0.05)
+    stopped = running.copy()
+    stopped[0] = -0.2e-6
+    with pytest.raises(MeasureError, match="bias is not running"):
+        measure.trip_point(temperature, alarm, VDD, True, stopped)
+    # the supply delivers current, so a positive i(vdd) is no running bias either
+    with pytest.raises(MeasureError, match="bias is not running"):
+        measure.trip_point(temperature, alarm, VDD, True, -running)
+
+
+# probes
+
+def probe_wave(start_high, edge=None, end=45e-6):
+    t, alarm = step_wave((0, end), [edge] if edge else [], start_high)
+    vref = np.interp(t, [0, 5e-6, 15e-6, end], [1.14, 1.14, 1.2, 1.2])
+    return t, alarm, vref
+
+
+def test_probe_final_state_both_ways():
+    t, alarm, vref = probe_wave(False, 22e-6)
+    assert measure.probe(t, alarm, vref, VDD, "low") == "high"
+    t, alarm, vref = probe_wave(False)
+    assert measure.probe(t, alarm, vref, VDD, "low") == "low"
+    t, alarm, vref = probe_wave(True, 20e-6)
+    assert measure.probe(t, alarm, vref, VDD, "high") == "low"
+
+
+def test_probe_refuses_a_wrong_start_a_late_edge_and_a_still_vref():
+    t, alarm, vref = probe_wave(True)
+    with pytest.raises(MeasureError, match="starts high"):
+        measure.probe(t, alarm, vref, VDD, "low")
+    t, alarm, vref = probe_wave(False, 40e-6)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.probe(t, alarm, vref, VDD, "low")
+    t, alarm, vref = probe_wave(False, 22e-6)
+    with pytest.raises(MeasureError, match="VREF"):
+        measure.probe(t, alarm, np.full_like(t, 1.2), VDD, "low")
 
 
 # chatter
@@ -185,7 +243,14 @@ def supply_case(path, alarm_edges, start_high):
     write_table(path, {"time": t, "v(alarm)": alarm, "v(window)": window})
 
 
+def write_supply_sweeps(folder, thresholds=(85, 125)):
+    for threshold in thresholds:
+        write_sweep(folder / f"supply_up_{threshold}", threshold + 0.3, True, threshold - 85)
+        write_sweep(folder / f"supply_down_{threshold}", threshold - 6.2, False, threshold - 85)
+
+
 def test_supply_figures_count_wrong_edges(tmp_path):
+    write_supply_sweeps(tmp_path)
     for threshold in (85, 125):
         for margin in ("supply", "supply_inner"):
             supply_case(tmp_path / f"set_{margin}_{threshold}", [150e-6, 152e-6], start_high=False)
@@ -200,9 +265,22 @@ def test_supply_figures_count_wrong_edges(tmp_path):
     assert figures["set125_edges"] == 1 and figures["clear125_edges"] == 0
     assert figures["set85_inner_edges"] == 0 and figures["clear85_inner_edges"] == 1
     assert figures["set125_inner_edges"] == 2 and figures["clear125_inner_edges"] == 0
+    assert figures["set125_c"] == pytest.approx(125.3, abs=0.05)
+    assert figures["clear85_c"] == pytest.approx(78.8, abs=0.05)
+
+
+def test_supply_figures_refuse_a_set_point_sweep_that_flips_twice(tmp_path):
+    write_supply_sweeps(tmp_path, (85,))
+    temperature, alarm = sweep(85.3, True)
+    alarm[(temperature > 82) & (temperature < 82.2)] = VDD
+    write_table(tmp_path / "supply_up_85", {"temp-sweep": temperature, "v(alarm)": alarm,
+                                            "i(vdd)": -5e-6 + 0 * temperature})
+    figures, errors = measure.figures_supply(tmp_path, VDD)
+    assert any("85 C" in error and "flips 3 times" in error for error in errors)
 
 
 def test_supply_figures_fail_on_a_wrong_start(tmp_path):
+    write_supply_sweeps(tmp_path, (85,))
     for margin in ("supply", "supply_inner"):
         for case in ("set", "clear"):
             supply_case(tmp_path / f"{case}_{margin}_85", [30e-6], start_high=False)
@@ -213,6 +291,7 @@ def test_supply_figures_fail_on_a_wrong_start(tmp_path):
 
 
 def test_supply_figures_fail_without_the_inner_cases(tmp_path):
+    write_supply_sweeps(tmp_path, (85,))
     for case, start_high in (("set", False), ("clear", True)):
         supply_case(tmp_path / f"{case}_supply_85", [], start_high=start_high)
     figures, errors = measure.figures_supply(tmp_path, VDD)
@@ -285,6 +364,32 @@ def test_startup_wrong_final_state_fails():
         measure.startup(t, y, VDD, 10e-6, expect_high=False)
 
 
+def test_carried_state_both_ways():
+    temperature = np.arange(55, 100.5, 1.0)
+    current = -5e-6 + 0 * temperature
+    alarm = np.where(temperature >= 85.5, VDD, 0.0)
+    assert measure.carried_state(temperature, alarm, VDD, current) == "high"
+    assert measure.carried_state(temperature[:25], alarm[:25], VDD, current[:25]) == "low"
+
+
+def test_carried_state_refuses_a_second_flip_a_high_start_and_a_stopped_bias():
+    temperature = np.arange(55, 100.5, 1.0)
+    current = -5e-6 + 0 * temperature
+    alarm = np.where(temperature >= 85.5, VDD, 0.0)
+    flipped = alarm.copy()
+    flipped[(temperature > 80) & (temperature < 83)] = VDD
+    with pytest.raises(MeasureError, match="flips 3 times"):
+        measure.carried_state(temperature, flipped, VDD, current)
+    with pytest.raises(MeasureError, match="starts high"):
+        measure.carried_state(temperature, np.full_like(alarm, VDD), VDD, current)
+    stopped = current.copy()
+    stopped[0] = -1e-7
+    with pytest.raises(MeasureError, match="bias is not running"):
+        measure.carried_state(temperature, alarm, VDD, stopped)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.carried_state(temperature[::-1], alarm[::-1], VDD, current)
+
+
 def test_supply_ramp_end():
     t = np.linspace(0, 20e-6, 2001)
     supply = np.minimum(t / 10e-6, 1.0) * VDD
@@ -350,29 +455,35 @@ def test_iq_figure_sums_both_supplies(tmp_path):
 
 # whole benches
 
+def write_func(folder, threshold, rise, fall, misses=()):
+    """func's sweeps and probes of one range; sweep() works on a 70 to 100 C grid,
+    so the 125 C case is built 40 C lower and shifted."""
+    shift = threshold - 85
+    write_sweep(folder / f"func_up_{threshold}", rise + shift, True, shift)
+    write_sweep(folder / f"func_down_{threshold}", fall + shift, False, shift)
+    for case, start, end in measure.PROBES:
+        if case in misses:
+            end = "high" if end == "low" else "low"
+        edge = None if start == end else 25e-6
+        t, alarm, vref = probe_wave(start == "high", edge)
+        write_table(folder / f"probe_{case}_{threshold}", {"time": t, "v(alarm)": alarm, "v(vref_src)": vref})
+
+
 def test_func_figures_from_files(tmp_path):
-    # sweep() works on a 70 to 100 C grid, so the 125 C case is built 40 C lower and shifted
-    for threshold, rise, fall in ((85, 85.4, 79.2), (125, 84.1, 78.0)):
-        temperature, alarm = sweep(rise, rising=True)
-        write_table(tmp_path / f"func_up_{threshold}", {"temp-sweep": temperature + threshold - 85,
-                                                         "v(alarm)": alarm})
-        temperature, alarm = sweep(fall, rising=False)
-        write_table(tmp_path / f"func_down_{threshold}", {"temp-sweep": temperature + threshold - 85,
-                                                           "v(alarm)": alarm})
+    write_func(tmp_path, 85, 85.4, 79.2)
+    write_func(tmp_path, 125, 84.1, 78.0, misses=("set_over", "clear_under"))
     figures, errors = measure.figures_func(tmp_path, VDD)
     assert errors == []
-    assert figures["solver_edges85"] == 0
     assert figures["err85_c"] == pytest.approx(0.4, abs=0.05)
     assert figures["hyst85_c"] == pytest.approx(6.2, abs=0.1)
     assert figures["err125_c"] == pytest.approx(-0.9, abs=0.05)
     assert figures["hyst125_c"] == pytest.approx(6.1, abs=0.1)
+    assert figures["probe_misses85"] == 0
+    assert figures["probe_misses125"] == 2
 
 
 def test_func_missing_range_fails_only_that_range(tmp_path):
-    temperature, alarm = sweep(85.4, rising=True)
-    write_table(tmp_path / "func_up_85", {"temp-sweep": temperature, "v(alarm)": alarm})
-    temperature, alarm = sweep(79.2, rising=False)
-    write_table(tmp_path / "func_down_85", {"temp-sweep": temperature, "v(alarm)": alarm})
+    write_func(tmp_path, 85, 85.4, 79.2)
     figures, errors = measure.figures_func(tmp_path, VDD)
     assert "err85_c" in figures and "err125_c" not in figures
     assert len(errors) == 1 and "125 C" in errors[0]
@@ -532,6 +643,7 @@ def selftest_case(alarm_edges, arm_edges=(100.2e-6, 148e-6), test_edges=(100e-6,
 
 
 def write_selftest(folder, threshold, case, alarm_edges, cs=1.3):
+    write_sweep(folder / f"selftest_up_{threshold}", threshold + 0.2, True, threshold - 85)
     t, alarm, test, arm = selftest_case(alarm_edges)
     write_table(folder / f"selftest_{case}_{threshold}",
                 {"time": t, "v(alarm)": alarm, "v(test_src)": test, "v(xdut.arm)": arm,

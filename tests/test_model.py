@@ -277,11 +277,12 @@ def test_clear_decision_known_answer():
     assert level == pytest.approx(0.5795, abs=15e-6)
 
 
-def test_decision_takes_the_last_edge_of_a_sweep_that_chatters():
+def test_decision_refuses_a_sweep_that_flips_more_than_once():
     vin = np.round(np.arange(0.5700, 0.5640, -20e-6), 9)
     out = np.where(vin < 0.5672, 1.8, 0.0)
     out[(vin < 0.5690) & (vin > 0.5686)] = 1.8
-    assert model_bench.decision_level(vin, out, 1.8, rising=True) == pytest.approx(0.5672, abs=15e-6)
+    with pytest.raises(measure.MeasureError, match="flips 3 times"):
+        model_bench.decision_level(vin, out, 1.8, rising=True)
 
 
 def test_decision_that_never_switches_fails():
@@ -415,7 +416,7 @@ def test_circuit_deck_sets_code_16():
     deck = model_bench.circuit_deck(Path("/h"), Path("/n"), 1.62)
     bits = {line.split()[0]: line.split()[3] for line in deck.splitlines() if line.startswith("vtrim")}
     assert bits == {"vtrim4": "1.62", "vtrim3": "0", "vtrim2": "0", "vtrim1": "0", "vtrim0": "0"}
-    assert "dc temp 55 107 2" in deck and "dc temp 95 147 2" in deck
+    assert "set first = 55\nset last = 107" in deck and "set first = 95\nset last = 147" in deck
 
 
 def test_failed_control_line_fails_the_run(tmp_path):

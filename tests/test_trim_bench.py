@@ -62,10 +62,12 @@ def test_sweep_deck_sets_the_code_bits():
     lines = sources(deck)
     levels = [float(lines[f"vtrim{bit}"].split()[-1]) for bit in range(4, -1, -1)]
     assert levels == [1.62, 0, 1.62, 0, 1.62]
-    assert "dc temp 69 97 2" in deck and "dc temp 109 137 2" in deck
-    assert deck.count("\ndc temp $fine_first $fine_last 0.05") == 2
-    assert deck.count("\n  dc temp $fine_first $fine_last 0.05") == 2
-    assert deck.count("let fine_last = $fine_last + 2.5") == 2
+    assert "set first = 65\nset last = 101" in deck and "set first = 105\nset last = 141" in deck
+    assert deck.count("set_point.ngs") == 2
+    assert "alter vrange = 0\n" in deck and "alter vrange = 1.62\n" in deck
+    assert "wrdata diode" not in deck
+    assert "dc temp 60 150 2\nwrdata diode v(xdut.vbe)" in trim_bench.sweep_deck(Path("/h"), Path("/n"), 21, 1.62,
+                                                                                 diode=True)
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
