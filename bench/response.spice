@@ -30,7 +30,7 @@ rstep step 0 1meg
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(alarm) v(step) v(xdut.vbe) v(xdut.vset) v(xdut.vclr) v(vref_src)
+save v(alarm) v(step) v(xdut.vbe) v(xdut.vset) v(xdut.vclr) v(vref_src) v(vdd)
 
 * sources move by alter, since a reset parses the circuit again; the dc values
 * set each operating point, the pwls the transient after it
@@ -84,7 +84,7 @@ foreach threshold 85 125
   alter @iinject[pwl] = [ 0 0 60u 0 60.01u $pull ]
   alter vref = $start
   alter @vref[pwl] = [ 0 $start 20u $start 30u $hold ]
-  tran 5n 100u 0 20n
+  tran 10n 100u 0 50n
   wrdata response_assert_$threshold v(alarm) v(step)
 
   * release: alarm first, then 1 C short of the clear point
@@ -95,7 +95,7 @@ foreach threshold 85 125
   alter @iinject[pwl] = [ 0 0 60u 0 60.01u $push ]
   alter vref = $start
   alter @vref[pwl] = [ 0 $start 20u $start 30u $hold ]
-  tran 5n 100u 0 20n
+  tran 10n 100u 0 50n
   wrdata response_release_$threshold v(alarm) v(step)
 end
 .endc

@@ -24,7 +24,8 @@ import measure  # noqa: E402
 TRIM_VDD = 1.8
 RAMP = 10e-6
 SETTLE = 100e-6
-DWELL = 45e-6
+# the controller's reset SETTLE: 32 x 64 clocks at 50 MHz
+DWELL = 40.96e-6
 START_CODE = 16
 THRESHOLDS = (85, 125)
 SWEEPS = {85: (65, 101), 125: (105, 141)}
@@ -307,11 +308,14 @@ def main(argv):
         header, netlist, folder, vdd = environment()
         code = search(folder, header, netlist, arguments.die)
         print(f"code = {code}")
+        # reach and steps are rows of the nominal part, so a mismatch sample skips them
+        nominal = not os.environ.get("SIGNOFF_SEED")
         if not arguments.search_only:
-            for threshold, error in trimmed_errors(folder, header, netlist, code, vdd, diode=True).items():
+            for threshold, error in trimmed_errors(folder, header, netlist, code, vdd, diode=nominal).items():
                 print(f"err{threshold}_c = {error:.6g}")
-            for name, value in span(folder, header, netlist, vdd).items():
-                print(f"{name} = {value:.6g}")
+            if nominal:
+                for name, value in span(folder, header, netlist, vdd).items():
+                    print(f"{name} = {value:.6g}")
     except measure.MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

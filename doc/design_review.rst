@@ -60,7 +60,7 @@ which are schematic; or a block bench run by ``make crossings``
      - A part 10 C cold is in alarm at 85 C with code 16; searching from code
        0 against the latched clear tap never releases.
      - The search applies RANGE 1 at code 0 for one dwell, then RANGE 0, and
-       steps up with 45 us dwells. A RANGE or TRIM edge also re-arms the
+       steps up with 41 us dwells. A RANGE or TRIM edge also re-arms the
        comparator (R10, R11).
      - trim bench (the search from power-up at code 16, every corner);
        ``make review-trim`` at die 97 C and 73 C, tt; logic bench
