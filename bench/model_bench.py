@@ -5,6 +5,8 @@ import math
 import os
 import subprocess
 import sys
+from dataclasses import dataclass, replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -29,12 +31,22 @@ DIODE_SWEEP = (30, 145, 1)
 # the self-test tap must lie this far above VBE where VBE is highest
 COLD = -40.0
 COLD_SWEEP = (-40, 20, 1)
-CIRCUIT_WINDOW = (-30, 22)
 
 # comparator sweeps: VBE starts this far outside the band, 2 mV coarse then 20 uV fine
 OUTSIDE = 40e-3
 COARSE = 2e-3
 FINE = 20e-6
+# a sweep stops on its first point past this share of the supply, OUT's here and ALARM's
+# in the whole circuit
+HIGH_OUT = 0.8
+
+# whole circuit at code 16: from this far under the model's clear point, in 0.05 C steps,
+# to its trip or this far over the threshold
+CIRCUIT_UNDER = 2.0
+CIRCUIT_OVER = 22.0
+CIRCUIT_STEP = 0.05
+# the circuit's VBE at the first point, against the block fit of hohta_sense on hohta_bias
+CIRCUIT_VBE_TOLERANCE = 0.2e-3
 
 # the diode node and a tap as the comparator sees them in the whole circuit
 VBE_SOURCE = 26e3
@@ -44,6 +56,10 @@ TAP_CAP = "1p"
 
 NOISE_LOW = 1.0
 BOLTZMANN = 1.380649e-23
+
+# a dc sweep starts each point from the last one and stops within reltol of it: at the
+# default 1e-3 the diode sweep wanders by 60 uV, twice what its fit allows
+RELTOL = 1e-5
 
 MISMATCH_SEEDS = (101, 102, 103, 104)
 SPREAD_CODES = (12, 16, 20)
@@ -62,7 +78,7 @@ def models(header, netlist, seed=None):
 
 def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-                      *lines, ".endc", ".end", ""])
+                      f"option reltol={RELTOL:g}", *lines, ".endc", ".end", ""])
 
 
 def bias_lines():
@@ -88,37 +104,51 @@ xsense vdd vss vbp vbe hohta_sense
 {control(lines)}"""
 
 
-def decision_sweep(name, temperature, start, stop, rising):
-    """Control lines of one decision: a coarse sweep of the VBE source from outside the band,
-    then a fine one over the last coarse step, started on the coarse point that held the first state.
+def decision_sweep(name, temperature, supply, start, stop, step, rising):
+    """Control lines of one sweep of the VBE source that stops at OUT's flip.
 
-    rising is ALARM's direction: VBE falls through the set tap, or rises through the clear tap.
-    A coarse point inside the band can solve on the other branch and end the bracket one step
-    early; the fine sweep then ends in its first state and is run again two steps longer.
-    reset restores the header's temperature, so the die temperature is set after it.
+    rising is ALARM's direction: VBE falls through the set tap, or rises
+    through the clear tap. start may be a control variable ($name).
+    reset restores the header's temperature and the breakpoints go with
+    each sweep, so both are set again for every sweep.
     """
     sign = -1 if rising else 1
-    first_state = "lt" if rising else "gt"
+    flipped = f"v(out) > {HIGH_OUT * supply:.6g}" if rising else f"v(out) < {(1 - HIGH_OUT) * supply:.6g}"
     return [
         f"alterparam state={0 if rising else 1}",
         "reset",
         f"option temp={temperature}",
-        f"dc vbe {start:.6g} {stop:.6g} {sign * COARSE:.6g}",
-        "let half = v(vdd)[0] / 2",
-        "let index = vector(length(v(out)))",
-        f"let held = {start:.6g} + {sign * COARSE:.6g} * vecmax((v(out) {first_state} half) * index)",
-        "set fine_first = \"$&held\"",
-        f"let fine_last = held + {sign * (COARSE + 5 * FINE):.6g}",
-        "set fine_last = \"$&fine_last\"",
-        f"dc vbe $fine_first $fine_last {sign * FINE:.6g}",
-        "let final = v(out)[length(v(out)) - 1]",
-        f"if final {first_state} v(vdd)[0] / 2",
-        f"  let fine_last = $fine_last + {sign * 2 * COARSE:.6g}",
-        "  set fine_last = \"$&fine_last\"",
-        f"  dc vbe $fine_first $fine_last {sign * FINE:.6g}",
-        "end",
+        f"stop when {flipped}",
+        f"dc vbe {start} {stop:.6g} {sign * step:.6g}",
+        "delete all",
         f"wrdata {name} v(out) v(vdd)",
     ]
+
+
+def decision_lines(case):
+    """Coarse sweeps to both decisions from outside the band, then a fine sweep to each of
+    the case's own.
+
+    A fine sweep must start outside the band too, so the set sweep starts a coarse step
+    above the clear decision and the clear sweep a coarse step under the set decision.
+    """
+    low, high = case.vtap - OUTSIDE, case.vtap + case.vhys + OUTSIDE
+    sweep = partial(decision_sweep, temperature=case.threshold, supply=case.supply)
+    lines = [*sweep(coarse_name(case.name("set")), start=f"{high:.6g}", stop=low, step=COARSE, rising=True),
+             f"let set_under = {high:.6g} - {COARSE:.6g} * length(v(out))",
+             'set set_under = "$&set_under"',
+             *sweep(coarse_name(case.name("clear")), start=f"{low:.6g}", stop=high, step=COARSE, rising=False),
+             f"let clear_over = {low:.6g} + {COARSE:.6g} * length(v(out))",
+             'set clear_over = "$&clear_over"']
+    if "set" in case.kinds:
+        lines += sweep(case.name("set"), start="$clear_over", stop=low, step=FINE, rising=True)
+    if "clear" in case.kinds:
+        lines += sweep(case.name("clear"), start="$set_under", stop=high, step=FINE, rising=False)
+    return lines
+
+
+def coarse_name(name):
+    return f"{name}_coarse"
 
 
 def comp_circuit(taps_block):
@@ -152,29 +182,28 @@ cbe vbe vss {VBE_CAP}
 {taps}
 vrdy rdy_src 0 {{supply}}
 rrdy rdy_src rdy 1k
-varm arm_src 0 {{supply}}
+varm arm_src 0 {{arm*supply}}
 rarm arm_src arm 1k
 
 xcomp vdd vss vbp vbe vset vclr rdy arm out hohta_comp
 xbuffer vdd vss out rdy alarm hohta_schmitt
 cwire alarm vss 20f
 
-* a dc point is solved afresh in signoff's ngspice mode; state 0 holds the set tap, 1 the clear tap
+* the first point of a sweep is solved afresh; state 0 starts it on the set tap, 1 on the clear tap
 .nodeset v(out)={{state*supply}} v(xcomp.st2)={{state*supply}} v(xcomp.outb)={{(1-state)*supply}}
 .nodeset v(xcomp.vq)={{supply}} v(xcomp.clr)={{state*supply}} v(xcomp.clrb)={{(1-state)*supply}}"""
 
 
 def comp_deck(header, netlist, cases, seed=None):
-    """Decisions of hohta_comp; a case is (file name, threshold, supply, set tap, clear minus set, rising)."""
+    """Decisions of hohta_comp; a case is a DecisionCase."""
     lines = ["save v(out) v(vdd)"]
-    for name, threshold, supply, vtap, vhys, rising in cases:
-        high, low = vtap + vhys + OUTSIDE, vtap - OUTSIDE
-        start, stop = (high, low) if rising else (low, high)
-        lines += [f"alterparam supply={supply}", f"alterparam vtap={vtap:.6g}", f"alterparam vhys={vhys:.6g}",
-                  *decision_sweep(name, threshold, start, stop, rising)]
+    for case in cases:
+        lines += [f"alterparam supply={case.supply}", f"alterparam vtap={case.vtap:.6g}",
+                  f"alterparam vhys={case.vhys:.6g}",
+                  *decision_lines(case)]
     return f"""hohta_comp decisions
 {models(header, netlist, seed)}
-.param supply={TRIM_VDD} vin=0.5 vtap=0.5 vhys=12m state=0
+.param supply={TRIM_VDD} vin=0.5 vtap=0.5 vhys=12m state=0 arm=1
 
 {comp_circuit(False)}
 
@@ -198,18 +227,67 @@ def noise_deck(header, netlist, vdd, threshold, range_bit, level):
              f"wrdata tap_noise_{threshold} onoise_spectrum"]
     return f"""hohta_comp noise at its {threshold} C set decision
 {models(header, netlist)}
-.param supply={vdd} vin={level:.6g} state=0 range_bit={range_bit}
+* ARM low holds ref on the set tap, as OUT low does at a set decision, so this point has one solution
+.param supply={vdd} vin={level:.6g} state=0 range_bit={range_bit} arm=0
 
 {comp_circuit(True)}
 
 {control(lines)}"""
 
 
-def circuit_deck(header, netlist, vdd):
-    """Rising trip of the whole circuit at code 16 in both ranges."""
-    windows = {threshold: (threshold + CIRCUIT_WINDOW[0], threshold + CIRCUIT_WINDOW[1])
-               for threshold in THRESHOLDS}
-    return trim_bench.sweep_deck(header, netlist, MID_CODE, vdd, windows, "circuit")
+def circuit_windows(part):
+    """First and last temperature of the whole-circuit sweep of each range.
+
+    The sweep starts under the model's clear point, where only the released state
+    exists while the model holds; if it does not hold, the sweep may start inside
+    the band, where it either follows the released branch as well or starts on the
+    alarm branch and is refused.
+    """
+    windows = {}
+    for range_bit, threshold in enumerate(THRESHOLDS):
+        try:
+            clear = trip.clear_point(part, MID_CODE, range_bit)
+        except ValueError as error:
+            raise measure.MeasureError(f"model clear point at code {MID_CODE}, {threshold} C: {error}") from None
+        first = CIRCUIT_STEP * math.floor((clear - CIRCUIT_UNDER) / CIRCUIT_STEP)
+        windows[threshold] = (first, threshold + CIRCUIT_OVER)
+    return windows
+
+
+def circuit_deck(header, netlist, vdd, windows):
+    """Rising trip of the whole circuit at code 16 in both ranges, one sweep each that stops at ALARM's rise."""
+    bits = "\n".join(f"vtrim{bit} trim{bit}_src 0 {vdd if (MID_CODE >> bit) & 1 else 0}"
+                     for bit in range(4, -1, -1))
+    lines = ["save v(alarm) v(vdd) v(xdut.vbe)"]
+    for range_bit, threshold in enumerate(THRESHOLDS):
+        first, last = windows[threshold]
+        lines += [f"alterparam range={range_bit}", "alterparam state=0", "reset",
+                  f"stop when v(alarm) > {HIGH_OUT * vdd:.6g}",
+                  f"dc temp {first:.6g} {last:.6g} {CIRCUIT_STEP:g}",
+                  "delete all",
+                  f"wrdata circuit_{threshold} v(alarm) v(xdut.vbe)"]
+    return f"""hohta trip at code {MID_CODE}, {vdd} V
+{trim_bench.includes(header, netlist)}
+.param range=0
+
+vdd vdd 0 {vdd}
+vref vref_src 0 1.2
+vrange range_src 0 {{range*{vdd}}}
+vtest test_src 0 0
+{bits}
+
+{control(lines)}"""
+
+
+def read_circuit_trip(path, vdd, diode):
+    """Rising trip of a whole-circuit sweep that must start released, with its bias on the wanted point."""
+    sweep = read_sweep(path, ["temp-sweep", "v(alarm)", "v(xdut.vbe)"])
+    first = sweep["temp-sweep"][0]
+    moved = sweep["v(xdut.vbe)"][0] - float(diode.voltage(first))
+    if abs(moved) > CIRCUIT_VBE_TOLERANCE:
+        raise measure.MeasureError(f"{path}: VBE at {first:g} C is {moved * 1e3:+.2f} mV off the block fit, "
+                                   "so the bias did not start on its wanted point")
+    return measure.trip_point(sweep["temp-sweep"], sweep["v(alarm)"], vdd, rising=True)
 
 
 def fresh(path):
@@ -236,8 +314,16 @@ def decision_level(vin, out, vdd, rising):
     return -measure.trip_point(-np.asarray(vin), np.asarray(out), vdd, rising)
 
 
+def read_sweep(path, names):
+    """Columns of a sweep that stops at its flip; one that stopped at its first point began past it."""
+    path = Path(path)
+    if path.is_file() and sum(1 for line in path.read_text().splitlines() if line.strip()) == 2:
+        raise measure.MeasureError(f"{path}: the sweep stopped at its first point, so it began on the other branch")
+    return measure.read_table(path, names)
+
+
 def read_decision(folder, name):
-    table = measure.read_table(folder / name, ["v-sweep", "v(out)", "v(vdd)"])
+    table = read_sweep(folder / name, ["v-sweep", "v(out)", "v(vdd)"])
     rising = table["v-sweep"][-1] < table["v-sweep"][0]
     return decision_level(table["v-sweep"], table["v(out)"], table["v(vdd)"][0], rising)
 
@@ -384,25 +470,52 @@ def taps_nominal(folder, header, netlist, vdd):
     return taps
 
 
+@dataclass(frozen=True)
+class DecisionCase:
+    """One tap pair of hohta_comp at one supply, and the decisions read on it."""
+
+    prefix: str
+    supply_name: str
+    supply: float
+    threshold: int
+    vtap: float
+    vhys: float
+    kinds: tuple
+
+    def name(self, kind):
+        return f"{self.prefix}{kind}_{self.supply_name}_{self.threshold}"
+
+    def tap(self, kind):
+        return self.vtap if kind == "set" else self.vtap + self.vhys
+
+
 def decision_cases(taps, supplies, kinds, prefix=""):
     cases = []
     for supply_name, supply in supplies:
         for range_bit, threshold in enumerate(THRESHOLDS):
             vtap = taps.set[range_bit][MID_CODE]
             vhys = taps.clear[range_bit][MID_CODE] - vtap
-            for kind in kinds:
-                cases.append((f"{prefix}{kind}_{supply_name}_{threshold}", threshold, supply, vtap, vhys,
-                              kind == "set"))
+            cases.append(DecisionCase(prefix, supply_name, supply, threshold, vtap, vhys, tuple(kinds)))
     return cases
 
 
-def offsets(folder, taps, cases):
+def checked_decision(folder, name):
+    """VBE at a fine decision, which must lie within a coarse step of its coarse sweep's."""
+    fine = read_decision(folder, name)
+    coarse = read_decision(folder, coarse_name(name))
+    if abs(fine - coarse) > COARSE:
+        raise measure.MeasureError(f"{name}: the fine decision at {fine * 1e3:.3f} mV is "
+                                   f"{(fine - coarse) * 1e3:+.3f} mV off the coarse one")
+    return fine
+
+
+def offsets(folder, cases):
     """{(kind, supply name): Drift} of VBE at the decision minus its tap."""
     levels = {}
-    for name, threshold, _, vtap, vhys, rising in cases:
-        kind, supply_name = name.split("_")[-3:-1]
-        tap = vtap if rising else vtap + vhys
-        levels.setdefault((kind, supply_name), {})[threshold] = read_decision(folder, name) - tap
+    for case in cases:
+        for kind in case.kinds:
+            level = checked_decision(folder, case.name(kind)) - case.tap(kind)
+            levels.setdefault((kind, case.supply_name), {})[case.threshold] = level
     found = {key: Drift(value[85], value[125]) for key, value in levels.items()}
     for key, drift in found.items():
         if max(abs(drift.at_85), abs(drift.at_125)) > 20e-3:
@@ -415,7 +528,7 @@ def comparator(folder, header, netlist, vdd, taps):
     if vdd != TRIM_VDD:
         cases += decision_cases(taps, [("trim", TRIM_VDD)], ("set",))
     run_ngspice(folder, "comp", comp_deck(header, netlist, cases))
-    found = offsets(folder, taps, cases)
+    found = offsets(folder, cases)
     if vdd == TRIM_VDD:
         found[("set", "trim")] = found[("set", "corner")]
     return ({"trim": found[("set", "trim")], "corner": found[("set", "corner")]},
@@ -450,9 +563,9 @@ def mismatch(folder, header, netlist, vdd, part):
                 tap_places.append(part.taps.index(nominal))
 
         name = f"comp_seed{seed}"
-        seed_cases = [(f"seed{seed}_{case[0]}",) + case[1:] for case in cases]
+        seed_cases = [replace(case, prefix=f"seed{seed}_") for case in cases]
         run_ngspice(folder, name, comp_deck(header, netlist, seed_cases, seed))
-        moved = offsets(folder, part.taps, seed_cases)[("set", "trim")].plus(
+        moved = offsets(folder, seed_cases)[("set", "trim")].plus(
             Drift(-part.offset_set["trim"].at_85, -part.offset_set["trim"].at_125))
         offset.append(moved.at_85)
         offset_change.append(moved.at_125 - moved.at_85)
@@ -479,13 +592,10 @@ def mismatch(folder, header, netlist, vdd, part):
     return found, sources
 
 
-def circuit_trips(folder, header, netlist, vdd):
-    run_ngspice(folder, "circuit", circuit_deck(header, netlist, vdd))
-    trips = {}
-    for threshold in THRESHOLDS:
-        sweep = measure.read_table(folder / f"circuit_{threshold}", ["temp-sweep", "v(alarm)"])
-        trips[threshold] = measure.trip_point(sweep["temp-sweep"], sweep["v(alarm)"], vdd, rising=True)
-    return trips
+def circuit_trips(folder, header, netlist, vdd, part):
+    run_ngspice(folder, "circuit", circuit_deck(header, netlist, vdd, circuit_windows(part)))
+    return {threshold: read_circuit_trip(folder / f"circuit_{threshold}", vdd, part.diode["corner"])
+            for threshold in THRESHOLDS}
 
 
 def commit():
@@ -538,7 +648,7 @@ def main():
         noise, details = comparator_noise(folder, header, netlist, vdd, taps, offset_set["corner"])
         part = trip.Part(diode, taps, offset_set, offset_clear, noise)
         spread_found, sources = mismatch(folder, header, netlist, vdd, part)
-        trips = circuit_trips(folder, header, netlist, vdd)
+        trips = circuit_trips(folder, header, netlist, vdd, part)
         figures = model_figures(part, spread_found, trips)
         figures["test_margin_mv"] = 1e3 * (self_test_tap(folder, header, netlist, vdd)
                                            - cold_diode(folder, header, netlist, vdd))

@@ -398,24 +398,174 @@ def test_mismatch_seed_goes_above_the_header():
     assert "MC_MM_SWITCH" not in model_bench.models(Path("/h.spice"), Path("/n.spice"))
 
 
-def test_decision_sweeps_start_outside_the_band():
-    deck = model_bench.comp_deck(Path("/h"), Path("/n"), [("set_corner_85", 85, 1.8, 0.5672, 0.0123, True),
-                                                          ("clear_corner_85", 85, 1.8, 0.5672, 0.0123, False)])
-    sweeps = [line.split() for line in deck.splitlines() if line.startswith("dc vbe") and "$" not in line]
+def decision_deck(kinds):
+    case = model_bench.DecisionCase("", "corner", 1.8, 85, 0.5672, 0.0123, kinds)
+    return model_bench.comp_deck(Path("/h"), Path("/n"), [case]).splitlines()
+
+
+def sweeps_of(lines):
+    return [line.split() for line in lines if line.startswith("dc vbe")]
+
+
+def test_coarse_decision_sweeps_start_outside_the_band():
+    lines = decision_deck(("set", "clear"))
+    sweeps = sweeps_of(lines)
+    assert len(sweeps) == 4
     assert float(sweeps[0][2]) == pytest.approx(0.5672 + 0.0123 + model_bench.OUTSIDE)
-    assert float(sweeps[0][4]) < 0
+    assert float(sweeps[0][4]) == pytest.approx(-model_bench.COARSE)
     assert float(sweeps[1][2]) == pytest.approx(0.5672 - model_bench.OUTSIDE)
-    assert float(sweeps[1][4]) > 0
-    states = [line for line in deck.splitlines() if line.startswith("alterparam state")]
-    assert states == ["alterparam state=0", "alterparam state=1"]
-    assert deck.count("option temp=85") == 2
+    assert float(sweeps[1][4]) == pytest.approx(model_bench.COARSE)
+    states = [line for line in lines if line.startswith("alterparam state")]
+    assert states == ["alterparam state=0", "alterparam state=1", "alterparam state=0", "alterparam state=1"]
+    assert lines.count("option temp=85") == 4
+    assert lines.count("delete all") == 4
+
+
+def test_fine_decision_sweeps_start_a_coarse_step_past_the_other_decision():
+    lines = decision_deck(("set", "clear"))
+    high, low = 0.5672 + 0.0123 + model_bench.OUTSIDE, 0.5672 - model_bench.OUTSIDE
+    coarse = model_bench.COARSE
+    # a coarse sweep of n points stops on its first flipped point, high - (n - 1) steps down
+    under = f"let set_under = {high:.6g} - {coarse:.6g} * length(v(out))"
+    over = f"let clear_over = {low:.6g} + {coarse:.6g} * length(v(out))"
+    assert under == "let set_under = 0.6195 - 0.002 * length(v(out))"
+    assert over == "let clear_over = 0.5272 + 0.002 * length(v(out))"
+    fine_set, fine_clear = sweeps_of(lines)[2:]
+    assert fine_set[2] == "$clear_over" and float(fine_set[4]) == pytest.approx(-model_bench.FINE)
+    assert fine_clear[2] == "$set_under" and float(fine_clear[4]) == pytest.approx(model_bench.FINE)
+    assert lines.index(under) < lines.index(over) < lines.index(" ".join(fine_set))
+
+
+def test_every_decision_sweep_stops_at_its_flip():
+    lines = decision_deck(("set", "clear"))
+    stops = [line for line in lines if line.startswith("stop when")]
+    assert stops == ["stop when v(out) > 1.44", "stop when v(out) < 0.36"] * 2
+    names = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert names == ["set_corner_85_coarse", "clear_corner_85_coarse", "set_corner_85", "clear_corner_85"]
+
+
+def test_set_only_case_runs_both_coarse_sweeps():
+    lines = decision_deck(("set",))
+    names = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert names == ["set_corner_85_coarse", "clear_corner_85_coarse", "set_corner_85"]
+
+
+def write_sweep(path, vin, out, vdd=1.8):
+    rows = "".join(f" {level:.10e} {value:.10e} {vdd:.10e}\n" for level, value in zip(vin, out))
+    path.write_text(" v-sweep v(out) v(vdd)\n" + rows)
+
+
+def stopped_sweep(start, step, flip, rising):
+    """A sweep of VBE from start that stops on its first point past flip."""
+    vin = [start]
+    while (vin[-1] > flip) if step < 0 else (vin[-1] < flip):
+        vin.append(round(vin[-1] + step, 9))
+    out = [0.0] * (len(vin) - 1) + [1.8] if rising else [1.8] * (len(vin) - 1) + [0.0]
+    return vin, out
+
+
+def test_checked_decision_known_answer(tmp_path):
+    write_sweep(tmp_path / "set_corner_85_coarse", *stopped_sweep(0.6195, -2e-3, 0.56723, True))
+    write_sweep(tmp_path / "set_corner_85", *stopped_sweep(0.5815, -20e-6, 0.56723, True))
+    assert model_bench.checked_decision(tmp_path, "set_corner_85") == pytest.approx(0.56723, abs=11e-6)
+    write_sweep(tmp_path / "clear_corner_85_coarse", *stopped_sweep(0.5272, 2e-3, 0.57951, False))
+    write_sweep(tmp_path / "clear_corner_85", *stopped_sweep(0.5612, 20e-6, 0.57951, False))
+    assert model_bench.checked_decision(tmp_path, "clear_corner_85") == pytest.approx(0.57951, abs=11e-6)
+
+
+@pytest.mark.parametrize("moved", [-3e-3, 3e-3])
+def test_fine_decision_off_its_coarse_bracket_fails(tmp_path, moved):
+    write_sweep(tmp_path / "set_corner_85_coarse", *stopped_sweep(0.6195, -2e-3, 0.56723 + moved, True))
+    write_sweep(tmp_path / "set_corner_85", *stopped_sweep(0.5815, -20e-6, 0.56723, True))
+    with pytest.raises(measure.MeasureError, match="off the coarse one"):
+        model_bench.checked_decision(tmp_path, "set_corner_85")
+
+
+def test_decision_sweep_on_the_other_branch_fails(tmp_path):
+    # stopped at its first point, or started in the state it should end in
+    write_sweep(tmp_path / "set_corner_85", [0.5815], [1.8])
+    with pytest.raises(measure.MeasureError, match="first point"):
+        model_bench.read_decision(tmp_path, "set_corner_85")
+    write_sweep(tmp_path / "set_corner_85", [0.5815, 0.58148, 0.58146], [1.8, 1.8, 1.8])
+    with pytest.raises(measure.MeasureError, match="starts high"):
+        model_bench.read_decision(tmp_path, "set_corner_85")
+
+
+def test_noise_point_holds_the_hysteresis_off():
+    deck = model_bench.noise_deck(Path("/h"), Path("/n"), 1.8, 85, 0, 0.5672)
+    assert "varm arm_src 0 {arm*supply}" in deck
+    params = [line for line in deck.splitlines() if line.startswith(".param")]
+    assert len(params) == 1 and "arm=0" in params[0].split()
+    assert "arm=1" in model_bench.comp_deck(Path("/h"), Path("/n"), []).split()
+
+
+def test_circuit_windows_start_under_the_clear_point():
+    part = synthetic_part()
+    windows = model_bench.circuit_windows(part)
+    # set at 85 C, clear 7 units lower: 85 - 7 * 1.7647 / 2 = 78.82 C, so the sweep starts at 76.80 C
+    assert trip.clear_point(part, 16, 0) == pytest.approx(78.824, abs=0.01)
+    assert windows[85] == (pytest.approx(76.80, abs=1e-9), 107.0)
+    first, last = windows[125]
+    assert trip.clear_point(part, 16, 1) - 2.05 < first <= trip.clear_point(part, 16, 1) - 2.0
+    assert last == 147.0
 
 
 def test_circuit_deck_sets_code_16():
-    deck = model_bench.circuit_deck(Path("/h"), Path("/n"), 1.62)
+    deck = model_bench.circuit_deck(Path("/h"), Path("/n"), 1.62, {85: (76.8, 107.0), 125: (115.4, 147.0)})
     bits = {line.split()[0]: line.split()[3] for line in deck.splitlines() if line.startswith("vtrim")}
     assert bits == {"vtrim4": "1.62", "vtrim3": "0", "vtrim2": "0", "vtrim1": "0", "vtrim0": "0"}
-    assert "dc temp 55 107 2" in deck and "dc temp 95 147 2" in deck
+    lines = deck.splitlines()
+    assert "dc temp 76.8 107 0.05" in lines and "dc temp 115.4 147 0.05" in lines
+    assert lines.count("stop when v(alarm) > 1.296") == 2
+    assert [line for line in lines if line.startswith("alterparam")] == [
+        "alterparam range=0", "alterparam state=0", "alterparam range=1", "alterparam state=0"]
+
+
+def write_circuit(path, temperature, alarm, vbe):
+    rows = "".join(f" {t:.10e} {a:.10e} {v:.10e}\n" for t, a, v in zip(temperature, alarm, vbe))
+    path.write_text(" temp-sweep v(alarm) v(xdut.vbe)\n" + rows)
+
+
+def circuit_sweep(flip, shift=0.0):
+    fitted = linear_diode(0.5672)
+    temperature = np.round(np.arange(76.8, flip + 0.05, 0.05), 6)
+    alarm = np.where(temperature > flip, 1.8, 0.0)
+    return temperature, alarm, fitted.voltage(temperature) + shift, fitted
+
+
+def test_circuit_trip_known_answer(tmp_path):
+    temperature, alarm, vbe, fitted = circuit_sweep(85.02)
+    write_circuit(tmp_path / "circuit_85", temperature, alarm, vbe)
+    assert model_bench.read_circuit_trip(tmp_path / "circuit_85", 1.8, fitted) == pytest.approx(85.025, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [-0.3e-3, 0.3e-3])
+def test_circuit_bias_off_its_point_fails(tmp_path, shift):
+    temperature, alarm, vbe, fitted = circuit_sweep(85.02, shift)
+    write_circuit(tmp_path / "circuit_85", temperature, alarm, vbe)
+    with pytest.raises(measure.MeasureError, match="off the block fit"):
+        model_bench.read_circuit_trip(tmp_path / "circuit_85", 1.8, fitted)
+    write_circuit(tmp_path / "circuit_85", temperature, alarm, vbe - shift / 2)
+    assert model_bench.read_circuit_trip(tmp_path / "circuit_85", 1.8, fitted) == pytest.approx(85.025, abs=1e-6)
+
+
+def test_circuit_sweep_on_the_alarm_branch_fails(tmp_path):
+    temperature, alarm, vbe, fitted = circuit_sweep(85.02)
+    write_circuit(tmp_path / "circuit_85", temperature[:1], [1.8], vbe[:1])
+    with pytest.raises(measure.MeasureError, match="first point"):
+        model_bench.read_circuit_trip(tmp_path / "circuit_85", 1.8, fitted)
+    write_circuit(tmp_path / "circuit_85", temperature, np.full(len(temperature), 1.8), vbe)
+    with pytest.raises(measure.MeasureError, match="starts high"):
+        model_bench.read_circuit_trip(tmp_path / "circuit_85", 1.8, fitted)
+
+
+def test_missing_or_garbled_circuit_sweep_fails(tmp_path):
+    fitted = linear_diode(0.5672)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        model_bench.read_circuit_trip(tmp_path / "circuit_85", 1.8, fitted)
+    (tmp_path / "circuit_85").write_text(" temp-sweep v(alarm) v(xdut.vbe)\n 76.8 0 0.58\n 76.85 x 0.58\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        model_bench.read_circuit_trip(tmp_path / "circuit_85", 1.8, fitted)
 
 
 def test_failed_control_line_fails_the_run(tmp_path):
