@@ -19,6 +19,8 @@ OUTPUT = ROOT / "doc" / "datasheet_table.rst"
 SOURCES = {
     "bias": "extracted bias block",
     "vbe_supply": "extracted bias and sense blocks",
+    "vbe_step": "extracted bias and sense blocks",
+    "taps": "taps block schematic",
     "rearm_kick": "extracted bias and sense, re-arm schematic",
     "logic": "Icarus (RTL and pin-level model)",
     "flow": "OpenROAD (routed block)",

@@ -179,7 +179,7 @@ each in `build/blocks`.
 |---|---|
 | xschem/ | leaf schematics; hohta_taps is typed out by the script beside it, the others are edited as schematics |
 | netlist/ | hohta.spice, the top that joins the six leaves with estimated wire loads |
-| layout/ | one Magic Tcl script for each drawn cell, and the script that draws their pictures |
+| layout/ | one Magic Tcl script for each drawn cell, procs.tcl with the placement and labelling procedures that three of them share, and the script that draws their pictures |
 | bench/ | ngspice decks of the whole circuit and of the bias and sense blocks, the trim, bias and model command benches, measure.py; block benches in blocks/, the drawn cells' benches in core/, the review runs in review/ |
 | rtl/ | hohta_ctrl, the controller (SystemVerilog) |
 | verilog/ | hohta.v, the pin-level model of the macro |
