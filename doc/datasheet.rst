@@ -117,6 +117,16 @@ while the rows of benches on drawn blocks alone (vbe_supply, bias) read
 "met". The model rows come from the Python model fitted to
 block simulations at the same corner. The status column is signoff's own.
 
+Inside the hysteresis band the circuit has two stable states, so no figure
+rests on a DC point there. Every trip point comes from a DC temperature
+sweep in ngspice's standard mode, which carries each point's solution to
+the next: a 1 C sweep from outside the band brackets the edge, then a
+0.05 C sweep that starts 10 C beyond the bracket, again outside the band,
+finds it. A sweep that starts in the wrong state, on a stopped bias, or
+flips more than once is refused. The func bench confirms each of its four
+trip points with two transient probes 0.1 C either side, each from an
+operating point that VREF, moved 5%, puts outside the band.
+
 .. include:: datasheet_table.rst
 
 Trip points and trim

@@ -500,3 +500,23 @@ Probe operating points at the wrong VREF
    probes' VREF source has a pwl only, whose first point each probe sets by
    alter. ``option temp`` in a script read by ``source`` is ignored, so the
    probes are written out in the deck.
+
+Model bench fit missed by the solver's tolerance
+   In standard mode the model bench's diode fit failed at tt ("fit misses a
+   point by 45 uV"): a sweep that carries its solution from point to point
+   stops within ngspice's default reltol of 1e-3 of it, which let VBE
+   wander by about 60 uV. The model bench's decks set reltol to 1e-5, which
+   leaves under 0.1 uV of scatter and a fit residual of 24 uV, and the taps
+   bench sets 1e-6, since at the default one code's step of VSET read 0.73
+   to 1.28 units (``signoff sim`` of model and taps at tt).
+
+Model bench noise point not balanced
+   The noise point of the comparator at its set decision gave a first-stage
+   gain of 3.8 to 4.5 against at least 10 at tt and slow_cold, because the
+   point, solved afresh inside the band, could land with the clear gate
+   selected. The noise deck now holds ARM low, which keeps the set gate on,
+   so the point has one solution, and the gain reads 52 to 56. The decision
+   sweeps start 40 mV outside the band, stop at their flip, and each fine
+   sweep starts one coarse step past the other decision (``signoff sim`` of
+   model at the three corners: agreement within 0.02 C, about 4.5 CPU
+   minutes a corner against about 30 before).
