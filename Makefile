@@ -92,13 +92,16 @@ review-band: netlists
 review-spread: netlists
 	python3 bench/review/spread.py
 
-# code-16 trips by transient probes, in ngspice's standard mode and with the
-# configuration's mode line removed (HSPICE compatibility)
+# code-16 trips by transient probes: as configured (standard mode, skywaterpdk,
+# KLU), in HSPICE compatibility with the same options, and in standard mode
+# with the kit's parse and the sparse solver of ngspice's defaults
 review-modes: netlists layout
 	@mkdir -p build/review
-	sed '/ngbehavior/d' bench/review/modes.toml > build/review/modes_hsa.toml
+	sed 's/"set ngbehavior=std", //' bench/review/modes.toml > build/review/modes_hsa.toml
+	sed 's/, "set skywaterpdk", "option klu"//' bench/review/modes.toml > build/review/modes_plain.toml
 	signoff sim bench/review/modes.toml probe -j 3 --out build/signoff/review.modes_std
 	signoff sim build/review/modes_hsa.toml probe -j 3 --out build/signoff/review.modes_hsa
+	signoff sim build/review/modes_plain.toml probe -j 3 --out build/signoff/review.modes_plain
 
 review-range: netlists
 	signoff sim $(REVIEW) range --corner tt --out build/signoff/review.range

@@ -23,6 +23,10 @@ vtrim1 trim1_src 0 0
 vtrim0 trim0_src 0 0
 vtest test_src 0 0
 
+* MC_MM_SWITCH is 1 in a mismatch sample's run: a sample serves the untrimmed
+* spread rows alone, so it sweeps its two set points and nothing else
+vsample sample 0 {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -31,15 +35,21 @@ save v(alarm) v(vdd) i(vdd) v(vref_src)
 
 * every sweep runs before the first transient: a dc sweep that follows a
 * transient in the same run flipped 0.15 C late at tt
-* vectors belong to the plot they are made in, so levels are kept as variables
+* vectors belong to the plot they are made in, so levels are kept as variables;
+* func_run tells the post which kind of run this is
+let value = @vsample[dc]
+set sample = "$&value"
+echo "sample $sample" > func_run
 set first = 55
 set last = 107
 set sweep_name = func_up_85
 source bench/set_point.ngs
-set sweep_name = func_down_85
-source bench/clear_point.ngs
 set set85 = "$setpoint"
-set clear85 = "$clearpoint"
+if $sample = 0
+  set sweep_name = func_down_85
+  source bench/clear_point.ngs
+  set clear85 = "$clearpoint"
+end
 let value = v(vref_src)[0]
 set vnominal = "$&value"
 let value = 0.95 * v(vref_src)[0]
@@ -54,14 +64,17 @@ set first = 95
 set last = 147
 set sweep_name = func_up_125
 source bench/set_point.ngs
-set sweep_name = func_down_125
-source bench/clear_point.ngs
 set set125 = "$setpoint"
-set clear125 = "$clearpoint"
-echo "func: set points $set85 and $set125 C, clear points $clear85 and $clear125 C"
+if $sample = 0
+  set sweep_name = func_down_125
+  source bench/clear_point.ngs
+  set clear125 = "$clearpoint"
+  echo "func: set points $set85 and $set125 C, clear points $clear85 and $clear125 C"
+end
 
 * each trip confirmed by a pair of transient probes 0.1 C either side, each
 * from the state that the sweep held there, reached through VREF 5% off
+if $sample = 0
 foreach threshold 85 125
   if $threshold = 85
     alter vrange = 0
@@ -100,6 +113,7 @@ foreach threshold 85 125
   option temp=$probe_temp
   tran 0.1u 35u 0 0.2u
   wrdata probe_clear_under_$threshold v(alarm) v(vref_src)
+end
 end
 .endc
 .end

@@ -20,9 +20,10 @@ xloadn alarm_load alarm 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.1
 xloadp alarm_load alarm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_alarm alarm 0 20f
 
-* signoff runs ngspice in HSPICE compatibility, where a temperature sweep solves every
-* point afresh and forgets which side of the hysteresis it came from; this nodeset
-* carries that history (state 0 on the way up, 1 on the way down)
+* the first point of a sweep and an operating point are solved afresh, with no
+* memory of which side of the hysteresis they came from; this nodeset is a guess
+* of the side (state 0 released, 1 in alarm), and every sweep starts outside
+* the band, where only one state exists, so the guess decides nothing
 .param state=0
 .nodeset v(xdut.out)={state*vdd} v(alarm)={state*vdd} v(xdut.xcomp.st2)={state*vdd}
 + v(xdut.xcomp.outb)={(1-state)*vdd} v(xdut.xschmitt.x)={(1-state)*vdd}

@@ -29,7 +29,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save i(vdd) i(vref) v(window)
-tran 20n 200u uic
+* 0.1 us steps: the default largest step is the 20 ns print step, 10,000 points
+tran 20n 200u 0 0.1u uic
 wrdata iq i(vdd) i(vref) v(window)
 .endc
 .end

@@ -372,11 +372,12 @@ def pick_code(t, alarm, trim_bits, range_bit, vdd):
     """The trim search's result from its transient.
 
     The sequence is: RANGE high at code 0 (releases any alarm), RANGE low at
-    code 0 (ALARM must be low), then one code after another. The trim code is
-    the first code at whose dwell end ALARM is high. A part with ALARM high at
-    code 0, or never high by code 31, is out of trim range. Samples taken
-    while an input is between logic levels (the supply ramp, an edge) belong
-    to no dwell.
+    code 0 (ALARM must be low), then one code after another from the first
+    code stepped. The trim code is the first code at whose dwell end ALARM is
+    high. A part with ALARM high at code 0, or never high by code 31, is out
+    of trim range, and codes that do not climb one at a time after the first
+    stepped one are refused. Samples taken while an input is between logic
+    levels (the supply ramp, an edge) belong to no dwell.
     """
     dwells = []
     for k in range(len(t)):
@@ -391,6 +392,7 @@ def pick_code(t, alarm, trim_bits, range_bit, vdd):
         else:
             dwells[-1][2] = t[k]
     searched = False
+    stepped = []
     for (code, high_range), _, end in dwells:
         if high_range:
             if code == 0:
@@ -398,6 +400,11 @@ def pick_code(t, alarm, trim_bits, range_bit, vdd):
             continue
         if not searched:
             continue
+        if not stepped and code != 0:
+            raise MeasureError(f"code {code} follows the release: code 0 is not checked")
+        if len(stepped) > 1 and code != stepped[-1] + 1:
+            raise MeasureError(f"code {code} follows code {stepped[-1]}: not one code a dwell")
+        stepped.append(code)
         if state_at(t, alarm, vdd, end) == "high":
             if code == 0:
                 raise MeasureError("ALARM high at code 0: out of trim range")
@@ -437,9 +444,30 @@ PROBES = (("set_under", "low", "low"), ("set_over", "low", "high"),
           ("clear_over", "high", "high"), ("clear_under", "high", "low"))
 
 
+def func_sample(folder):
+    """True for a mismatch sample's func run, which sweeps its set points alone.
+
+    The deck writes `sample 0` or `sample 1` to func_run, and it must agree
+    with signoff's SIGNOFF_SEED, which is empty in a nominal run."""
+    path = Path(folder) / "func_run"
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    words = path.read_text().split()
+    if len(words) != 2 or words[0] != "sample" or words[1] not in ("0", "1"):
+        raise MeasureError(f"{path}: unreadable: {path.read_text().strip()!r}")
+    sample = words[1] == "1"
+    seeded = bool(os.environ.get("SIGNOFF_SEED"))
+    if sample != seeded:
+        raise MeasureError(f"the deck ran as {'a sample' if sample else 'nominal'}, "
+                           f"signoff as {'a sample' if seeded else 'nominal'}")
+    return sample
+
+
 @each_threshold
 def figures_func(folder, vdd, threshold):
     rise = swept_trip(folder, f"func_up_{threshold}", vdd, True)
+    if func_sample(folder):
+        return {f"set{threshold}_c": rise, f"err{threshold}_c": rise - threshold}
     fall = swept_trip(folder, f"func_down_{threshold}", vdd, False)
     misses = 0
     for case, start, end in PROBES:

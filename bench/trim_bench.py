@@ -3,8 +3,13 @@
 
 The search is the test program's: power-up at the trim temperature with
 code 16 and 1.8 V, RANGE high at code 0 for one dwell, RANGE low at code 0
-for one dwell, then one code a dwell until ALARM rises. The trimmed part is
-then swept in temperature at the corner's supply, in both ranges.
+for one dwell, then one code a dwell until ALARM rises. The bench leaves out
+codes 1 to FIRST_CODE - 1: every code's edge opens a re-arm window, so each
+dwell decides afresh against its own set tap, and the set tap rises with the
+code (the taps bench's step rows), so a dwell that ends low at FIRST_CODE
+ends low at every code under it. A part that flips at FIRST_CODE itself is
+searched again over the whole sequence. The trimmed part is then swept in
+temperature at the corner's supply, in both ranges.
 
 Both decks include the same header and netlists, so a mismatch sample draws
 the same devices in both.
@@ -27,6 +32,9 @@ SETTLE = 100e-6
 # the controller's reset SETTLE: 32 x 64 clocks at 50 MHz
 DWELL = 40.96e-6
 START_CODE = 16
+# the first code stepped: a flip there needs an untrimmed trip 5.5 C under the
+# threshold at code 16, beyond three standard deviations of the spread
+FIRST_CODE = 10
 THRESHOLDS = (85, 125)
 SWEEPS = {85: (65, 101), 125: (105, 141)}
 SPAN_SWEEP = (60, 150)
@@ -34,16 +42,16 @@ SPAN_SWEEP = (60, 150)
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def sequence():
-    """(start time, code, range) of every step after power-up."""
+def sequence(first=FIRST_CODE):
+    """(start time, code, range) of every step after power-up, stepping from code first."""
     steps = [(0.0, START_CODE, 0), (SETTLE, 0, 1), (SETTLE + DWELL, 0, 0)]
-    for code in range(1, 32):
-        steps.append((SETTLE + (code + 1) * DWELL, code, 0))
+    for index, code in enumerate(range(first, 32)):
+        steps.append((SETTLE + (index + 2) * DWELL, code, 0))
     return steps
 
 
-def stop_time():
-    return SETTLE + 33 * DWELL
+def stop_time(first=FIRST_CODE):
+    return SETTLE + (34 - first) * DWELL
 
 
 def bit_pwl(steps, value_of, high, edge=1e-9):
@@ -77,8 +85,8 @@ def includes(header, netlist):
     ])
 
 
-def search_deck(header, netlist, die):
-    steps = sequence()
+def search_deck(header, netlist, die, first=FIRST_CODE):
+    steps = sequence(first)
     return f"""hohta trim search at {die} C and {TRIM_VDD} V
 {includes(header, netlist)}
 
@@ -95,7 +103,7 @@ option temp={die}
 stop when time > {SETTLE + DWELL:.9g} when v(alarm) > {0.8 * TRIM_VDD}
 * with 0.5 us steps one step can cross the end of a re-arm window and land the
 * comparator on its alarm branch a code early
-tran 50n {stop_time():.9g} 0 0.1u uic
+tran 50n {stop_time(first):.9g} 0 0.1u uic
 wrdata search v(alarm) v(trim4_src) v(trim3_src) v(trim2_src) v(trim1_src) v(trim0_src) v(range_src)
 .endc
 .end
@@ -268,12 +276,22 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def search(folder, header, netlist, die):
-    run_ngspice(folder, "search", search_deck(header, netlist, die))
+def search_from(folder, header, netlist, die, first):
+    run_ngspice(folder, "search", search_deck(header, netlist, die, first))
     names = ["time", "v(alarm)", "v(range_src)"] + [f"v(trim{bit}_src)" for bit in range(4, -1, -1)]
     wave = measure.read_table(folder / "search", names)
     bits = [wave[f"v(trim{bit}_src)"] for bit in range(4, -1, -1)]
     return measure.pick_code(wave["time"], wave["v(alarm)"], bits, wave["v(range_src)"], TRIM_VDD)
+
+
+def search(folder, header, netlist, die):
+    """The trim code: stepped from FIRST_CODE, and from code 1 when it flips there."""
+    code = search_from(folder, header, netlist, die, FIRST_CODE)
+    if code == FIRST_CODE:
+        print(f"trim: flip at code {FIRST_CODE}, the first one stepped; searching from code 1",
+              file=sys.stderr)
+        code = search_from(folder, header, netlist, die, 1)
+    return code
 
 
 def trimmed_errors(folder, header, netlist, code, vdd, diode=False):

@@ -3,7 +3,8 @@
 
 python3 doc/bench_times.py SPEC_FOLDER prints a markdown table of every bench
 folder under SPEC_FOLDER (build/signoff/hohta/spec after `signoff run`): its
-runs and the sum of their times. A run's time is from its first command file
+runs, the sum of their times and its CPU budget, marked "over" when the sum
+passes it. A run's time is from its first command file
 (written as the run starts) to the last file it wrote. Every run is one
 single-threaded ngspice, Icarus or Python process, so on a machine with a
 core for each run this is its CPU time.
@@ -11,6 +12,17 @@ core for each run this is its CPU time.
 
 import sys
 from pathlib import Path
+
+# CPU budget of each bench over one whole signoff run of signoff/hohta.toml, in
+# CPU-seconds; with 800 for the faults and 600 for signoff/hohta_core.toml the
+# sum is 14,000, 29 minutes on 8 cores
+BUDGETS = {
+    "trim": 4500, "startup": 1500, "func": 1200, "supply": 1100, "model": 1000,
+    "response": 500, "selftest": 450, "rearm": 300, "startup_band": 300,
+    "chatter": 300, "window": 300, "selftest_cold": 300, "flow": 300,
+    "bias": 150, "iq": 100, "logic": 100, "rearm_kick": 70, "vbe_step": 60,
+    "taps": 50, "vbe_supply": 20,
+}
 
 
 class TimesError(Exception):
@@ -42,11 +54,25 @@ def bench_times(spec):
     return times
 
 
-def table(times):
-    lines = ["| bench | runs | seconds |", "|---|---|---|"]
-    lines += [f"| {name} | {runs} | {seconds:.0f} |" for name, (runs, seconds) in times.items()]
+def table(times, budgets=None):
+    """Markdown table of runs, seconds and budget of every bench; a bench with no
+    budget fails, and one that has a budget but no run is listed as not run."""
+    budgets = BUDGETS if budgets is None else budgets
+    unbudgeted = sorted(set(times) - set(budgets))
+    if unbudgeted:
+        raise TimesError(f"no CPU budget for {', '.join(unbudgeted)}")
+    lines = ["| bench | runs | CPU-seconds | budget | |", "|---|---|---|---|---|"]
+    for name in sorted(budgets, key=lambda bench: (-budgets[bench], bench)):
+        if name not in times:
+            lines.append(f"| {name} | 0 | | {budgets[name]} | not run |")
+            continue
+        runs, seconds = times[name]
+        verdict = "over" if seconds > budgets[name] else ""
+        lines.append(f"| {name} | {runs} | {seconds:.0f} | {budgets[name]} | {verdict} |")
     total = sum(seconds for _, seconds in times.values())
-    lines.append(f"| all | {sum(runs for runs, _ in times.values())} | {total:.0f} |")
+    budget = sum(budgets.values())
+    lines.append(f"| all | {sum(runs for runs, _ in times.values())} | {total:.0f} | {budget} | "
+                 f"{'over' if total > budget else ''} |")
     return "\n".join(lines)
 
 

@@ -120,10 +120,12 @@ block simulations at the same corner. The status column is signoff's own.
 Inside the hysteresis band the circuit has two stable states, so no figure
 rests on a DC point there. Every trip point comes from a DC temperature
 sweep in ngspice's standard mode, which carries each point's solution to
-the next: a 1 C sweep from outside the band brackets the edge, then a
-0.05 C sweep that starts 10 C beyond the bracket, again outside the band,
-finds it. A sweep that starts in the wrong state, on a stopped bias, or
-flips more than once is refused. The func bench confirms each of its four
+the next: a 1 C sweep from outside the band brackets the edge and stops
+there, then a 0.05 C sweep that starts 10 C beyond the bracket, again
+outside the band, finds it. A sweep that starts in the wrong state, on a
+stopped bias, or flips more than once is refused. A mismatch sample of the
+func bench serves the untrimmed spread alone and sweeps its set points
+only. The func bench confirms each of its four
 trip points with two transient probes 0.1 C either side, each from an
 operating point that VREF, moved 5%, puts outside the band.
 
@@ -181,7 +183,11 @@ code. The search starts from the powered state with code 16:
 A dwell must be at least 40 us, so that a flip with less than one step of
 overdrive is still seen at its own code. hohta_ctrl runs this sequence in
 hardware (below). The trip_error rows above give the error after this
-trim, found by the same sequence on the transistors, at every corner.
+trim, found by the same sequence on the transistors, at every corner,
+except that the trim bench steps from code 10 after step 2: each code's
+edge re-arms the comparator against its own set tap and the set tap rises
+with the code, so a part low at code 10 is low at every code under it. A
+part that flips at code 10 is searched again from code 1.
 
 Register map
 ------------

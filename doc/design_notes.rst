@@ -520,3 +520,24 @@ Model bench noise point not balanced
    sweep starts one coarse step past the other decision (``signoff sim`` of
    model at the three corners: agreement within 0.02 C, about 4.5 CPU
    minutes a corner against about 30 before).
+
+CI over 30 minutes after the move to standard mode
+   With every sweep carried from outside the band, the spec check of
+   ``.ci/run`` on a clean clone of commit 35c7060 still took 2,028 s on 8
+   cores, so CI would have run near 40 minutes against the specification's
+   aim of 30, before the early-warning channel adds a second search to
+   every trim sample. The trim search spent most of its time stepping
+   codes 1 to 9, which no part flips at, with 0.1 us steps; every run
+   parsed the kit's model files for 14 s; the coarse sweeps ran 16 to 25 C
+   past their flip; the ten func samples swept their clear points and ran
+   eight probes that no row reads; and the iq transient took its 20 ns
+   print step as its largest step. Now every configuration sets
+   ``skywaterpdk`` (7 s of parse) and KLU (a fifth off a transient), the
+   trim search steps from code 10 and runs the whole sequence again only
+   if the part flips there, coarse sweeps stop at their first point past
+   the flip, a func sample sweeps its set points alone, and iq allows
+   0.1 us steps. ``signoff sim`` at each corner with two samples: the trim
+   search took 51 to 77 s against 95 to 140 s with the same codes and
+   trimmed errors at all three corners, a func sample 34 s against 109 s,
+   the nominal func run read the same four trip points, and iq read the
+   same 5.527 uA in 29 s against 101 s.

@@ -542,8 +542,12 @@ which are schematic; or a block bench run by ``make crossings``
      - Continuation sweeps in place of fresh solutions, no reset in any
        whole-circuit deck (a reset costs 11.6 s in standard mode), the
        trim bench's diode sweep in its sweep deck, probes only as
-       confirming pairs, and the taps fault on a short bench. Each bench
-       has a CPU budget (README).
+       confirming pairs, and the taps fault on a short bench. Then, by
+       measurement (design notes): the kit's fast parse and the KLU solver
+       in every configuration, coarse sweeps that stop at their flip, a
+       trim search that steps from code 10, mismatch samples of func
+       swept for their set points alone, and 0.1 us steps in the iq
+       transient. Each bench has a CPU budget (README).
      - the README's table of bench times from the CI run it names
    * - R50
      - medium
@@ -775,6 +779,24 @@ of freedom puts 5% at 3.2), and the means differ by less than one standard
 error. The earlier measurement on the bias and sense alone at ss and -40 C
 gave 1.6 mV of VBP and 22 uV of VBE between the modes, which is 0.01 C of
 trip.
+
+Every configuration then added two solver settings to standard mode, for
+CI time: ``set skywaterpdk``, which reads the kit's model files in 7 s
+instead of 14 s a run, and ``option klu``, the KLU linear solver, which took
+85 s against 108 s over the same search transient of the trim bench (plain
+ngspice on one tt sample's deck). The same 13 probe runs with both settings
+(``signoff sim`` of bench/review/modes.toml, working tree of commit c438d8f
+with the settings added) read the same trips as the standard-mode column
+above at all three corners, and the same ten samples: -1.65 to +3.45 C,
+mean +0.42 C, standard deviation 1.48 C at 85 C, and -1.65 to +3.25 C,
++0.27 C, 1.42 C at 125 C. Unlike the change of mode, these settings draw
+the same parts from one seed. ``signoff sim`` of trim at tt with two
+samples gave the same codes and trimmed errors with and without them, its
+largest trim step 0.9236 C against 0.9231 C; the nominal code and trimmed
+errors at slow_cold (code 17, -0.725 / -0.875 C), the nominal code at
+fast_hot (16) and func's four trip points at tt are those recorded before
+the change. The model bench's noise deck keeps the sparse solver,
+since KLU breaks .noise.
 
 Not taken as faults
 -------------------

@@ -398,11 +398,11 @@ def test_supply_ramp_end():
 
 # trim code pick
 
-def search_wave(flip_code, alarm_at_release=False):
-    """Sequence: RANGE high code 0, RANGE low code 0, then codes 1 to 31."""
+def search_wave(flip_code, alarm_at_release=False, first=1, codes=None, release_code=0):
+    """Sequence: RANGE high code 0, RANGE low code 0, then codes first to 31."""
     dwell = 45e-6
     t, code, rng = [], [], []
-    steps = [(0, 1), (0, 0)] + [(c, 0) for c in range(1, 32)]
+    steps = [(0, 1), (release_code, 0)] + [(c, 0) for c in (codes or range(first, 32))]
     for index, (value, high_range) in enumerate(steps):
         for fraction in (0.001, 0.5, 0.999):
             t.append((index + fraction) * dwell)
@@ -419,6 +419,20 @@ def search_wave(flip_code, alarm_at_release=False):
 def test_pick_code_known_answer():
     assert measure.pick_code(*search_wave(12), VDD) == 12
     assert measure.pick_code(*search_wave(3), VDD) == 3
+
+
+def test_pick_code_from_a_later_first_code():
+    assert measure.pick_code(*search_wave(14, first=10), VDD) == 14
+    assert measure.pick_code(*search_wave(4, first=10), VDD) == 10
+
+
+def test_pick_code_refuses_codes_out_of_order():
+    with pytest.raises(MeasureError, match="code 13 follows code 11"):
+        measure.pick_code(*search_wave(14, codes=[10, 11, 13, 14, 15]), VDD)
+    with pytest.raises(MeasureError, match="code 12 follows code 10"):
+        measure.pick_code(*search_wave(14, codes=[10, 12, 11, 13, 14]), VDD)
+    with pytest.raises(MeasureError, match="code 0 is not checked"):
+        measure.pick_code(*search_wave(14, release_code=10, codes=range(11, 32)), VDD)
 
 
 def test_pick_code_out_of_range_fails():
@@ -455,11 +469,15 @@ def test_iq_figure_sums_both_supplies(tmp_path):
 
 # whole benches
 
-def write_func(folder, threshold, rise, fall, misses=()):
+def write_func(folder, threshold, rise, fall, misses=(), sample=False):
     """func's sweeps and probes of one range; sweep() works on a 70 to 100 C grid,
-    so the 125 C case is built 40 C lower and shifted."""
+    so the 125 C case is built 40 C lower and shifted. A sample's run has its
+    rising sweep alone."""
+    (folder / "func_run").write_text(f"sample {int(sample)}\n")
     shift = threshold - 85
     write_sweep(folder / f"func_up_{threshold}", rise + shift, True, shift)
+    if sample:
+        return
     write_sweep(folder / f"func_down_{threshold}", fall + shift, False, shift)
     for case, start, end in measure.PROBES:
         if case in misses:
@@ -469,7 +487,8 @@ def write_func(folder, threshold, rise, fall, misses=()):
         write_table(folder / f"probe_{case}_{threshold}", {"time": t, "v(alarm)": alarm, "v(vref_src)": vref})
 
 
-def test_func_figures_from_files(tmp_path):
+def test_func_figures_from_files(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     write_func(tmp_path, 85, 85.4, 79.2)
     write_func(tmp_path, 125, 84.1, 78.0, misses=("set_over", "clear_under"))
     figures, errors = measure.figures_func(tmp_path, VDD)
@@ -482,7 +501,36 @@ def test_func_figures_from_files(tmp_path):
     assert figures["probe_misses125"] == 2
 
 
-def test_func_missing_range_fails_only_that_range(tmp_path):
+def test_func_sample_run_gives_its_set_points_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    write_func(tmp_path, 85, 87.3, 0, sample=True)
+    write_func(tmp_path, 125, 83.2, 0, sample=True)
+    figures, errors = measure.figures_func(tmp_path, VDD)
+    assert errors == []
+    assert figures["err85_c"] == pytest.approx(2.3, abs=0.05)
+    assert figures["err125_c"] == pytest.approx(-1.8, abs=0.05)
+    assert not any(name.startswith(("hyst", "clear", "probe")) for name in figures)
+
+
+def test_func_run_kind_must_agree_with_signoff(tmp_path, monkeypatch):
+    write_func(tmp_path, 85, 85.4, 79.2)
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    with pytest.raises(MeasureError, match="deck ran as nominal, signoff as a sample"):
+        measure.func_sample(tmp_path)
+    (tmp_path / "func_run").write_text("sample 1\n")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    with pytest.raises(MeasureError, match="deck ran as a sample, signoff as nominal"):
+        measure.func_sample(tmp_path)
+    (tmp_path / "func_run").write_text("sample 1.0e+00\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.func_sample(tmp_path)
+    (tmp_path / "func_run").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        measure.func_sample(tmp_path)
+
+
+def test_func_missing_range_fails_only_that_range(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     write_func(tmp_path, 85, 85.4, 79.2)
     figures, errors = measure.figures_func(tmp_path, VDD)
     assert "err85_c" in figures and "err125_c" not in figures

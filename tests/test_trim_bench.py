@@ -23,14 +23,33 @@ def sources(deck):
 
 
 def test_sequence_order():
-    steps = trim_bench.sequence()
-    assert steps[0][1:] == (16, 0)
-    assert steps[1][1:] == (0, 1)
-    assert steps[2][1:] == (0, 0)
-    assert [code for _, code, _ in steps[3:]] == list(range(1, 32))
-    times = [start for start, _, _ in steps]
-    assert all(later - earlier == pytest.approx(trim_bench.DWELL) for earlier, later in zip(times[1:], times[2:]))
+    for first in (1, trim_bench.FIRST_CODE):
+        steps = trim_bench.sequence(first)
+        assert steps[0][1:] == (16, 0)
+        assert steps[1][1:] == (0, 1)
+        assert steps[2][1:] == (0, 0)
+        assert [code for _, code, _ in steps[3:]] == list(range(first, 32))
+        times = [start for start, _, _ in steps]
+        assert all(later - earlier == pytest.approx(trim_bench.DWELL) for earlier, later in zip(times[1:], times[2:]))
+        assert trim_bench.stop_time(first) == pytest.approx(times[-1] + trim_bench.DWELL)
     assert trim_bench.DWELL >= 40e-6
+    assert 1 < trim_bench.FIRST_CODE < trim_bench.START_CODE
+
+
+def test_search_steps_again_from_code_1_after_a_flip_at_the_first_code(monkeypatch):
+    calls = []
+
+    def fake(folder, header, netlist, die, first):
+        calls.append(first)
+        return {trim_bench.FIRST_CODE: trim_bench.FIRST_CODE, 1: 7}[first]
+    monkeypatch.setattr(trim_bench, "search_from", fake)
+    assert trim_bench.search(Path("/f"), Path("/h"), Path("/n"), 85) == 7
+    assert calls == [trim_bench.FIRST_CODE, 1]
+    calls.clear()
+    monkeypatch.setattr(trim_bench, "search_from",
+                        lambda folder, header, netlist, die, first: calls.append(first) or 14)
+    assert trim_bench.search(Path("/f"), Path("/h"), Path("/n"), 85) == 14
+    assert calls == [trim_bench.FIRST_CODE]
 
 
 def test_search_deck_applies_the_sequence():
@@ -42,19 +61,23 @@ def test_search_deck_applies_the_sequence():
     times = np.array([settle / 2, middle(0), middle(1), middle(13)])
     bits = [pwl_values(lines[f"vtrim{bit}"], times) for bit in range(4, -1, -1)]
     codes = [measure.applied_code([bit[k] for bit in bits], VDD) for k in range(len(times))]
-    assert codes == [16, 0, 0, 12]
+    assert codes == [16, 0, 0, trim_bench.FIRST_CODE + 11]
     assert list(pwl_values(lines["vrange"], times) > VDD / 2) == [False, True, False, False]
 
 
 def test_code_pick_on_the_deck_waveform():
-    deck = trim_bench.search_deck(Path("/h"), Path("/n"), 85)
-    lines = sources(deck)
-    t = np.linspace(0, trim_bench.stop_time(), 20001)
-    bits = [pwl_values(lines[f"vtrim{bit}"], t) for bit in range(4, -1, -1)]
-    range_bit = pwl_values(lines["vrange"], t)
-    flip = trim_bench.SETTLE + (9 + 1) * trim_bench.DWELL + 20e-6
-    alarm = np.where(t > flip, VDD, 0.0)
-    assert measure.pick_code(t, alarm, bits, range_bit, VDD) == 9
+    for first, flip_code in ((1, 9), (trim_bench.FIRST_CODE, 14), (trim_bench.FIRST_CODE, 3)):
+        deck = trim_bench.search_deck(Path("/h"), Path("/n"), 85, first)
+        assert f"tran 50n {trim_bench.stop_time(first):.9g} 0 0.1u uic" in deck
+        lines = sources(deck)
+        t = np.linspace(0, trim_bench.stop_time(first), 20001)
+        bits = [pwl_values(lines[f"vtrim{bit}"], t) for bit in range(4, -1, -1)]
+        range_bit = pwl_values(lines["vrange"], t)
+        # ALARM rises 20 us into the dwell of flip_code, or of the first code stepped
+        index = max(flip_code - first, 0) + 2
+        flip = trim_bench.SETTLE + index * trim_bench.DWELL + 20e-6
+        alarm = np.where(t > flip, VDD, 0.0)
+        assert measure.pick_code(t, alarm, bits, range_bit, VDD) == max(flip_code, first)
 
 
 def test_sweep_deck_sets_the_code_bits():
