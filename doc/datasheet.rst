@@ -120,9 +120,9 @@ block simulations at the same corner. The status column is signoff's own.
 Inside the hysteresis band the circuit has two stable states, so no figure
 rests on a DC point there. Every trip point comes from a DC temperature
 sweep in ngspice's standard mode, which carries each point's solution to
-the next: a 1 C sweep from outside the band brackets the edge and stops
-there, then a 0.05 C sweep that starts 10 C beyond the bracket, again
-outside the band, finds it. A sweep that starts in the wrong state, on a
+the next: a 1 C sweep from outside the band brackets the edge at its
+last point before the far side, then a 0.05 C sweep that starts 10 C
+beyond the bracket, again outside the band, finds it. A sweep that starts in the wrong state, on a
 stopped bias, or flips more than once is refused. A mismatch sample of the
 func bench serves the untrimmed spread alone and sweeps its set points
 only. The func bench confirms each of its four

@@ -534,10 +534,23 @@ CI over 30 minutes after the move to standard mode
    print step as its largest step. Now every configuration sets
    ``skywaterpdk`` (7 s of parse) and KLU (a fifth off a transient), the
    trim search steps from code 10 and runs the whole sequence again only
-   if the part flips there, coarse sweeps stop at their first point past
-   the flip, a func sample sweeps its set points alone, and iq allows
-   0.1 us steps. ``signoff sim`` at each corner with two samples: the trim
+   if the part flips there, a func sample sweeps its set points alone, and
+   iq allows 0.1 us steps. ``signoff sim`` at each corner with two samples: the trim
    search took 51 to 77 s against 95 to 140 s with the same codes and
    trimmed errors at all three corners, a func sample 34 s against 109 s,
    the nominal func run read the same four trip points, and iq read the
    same 5.527 uA in 29 s against 101 s.
+
+Coarse sweep stopped on a false flip
+   For CI time the coarse 1 C sweeps were made to stop at their first point
+   past the flip. In the next CI run (``.ci/run`` on a clean clone of
+   commit f9b1804) trim sample 7 at slow_cold gave no trimmed trip in the
+   125 C range: its coarse sweep was high at 118 C, so the fine sweep ran
+   from 108 C to 118.45 C and never flipped. The same deck with the whole
+   coarse sweep (plain ngspice) reads high at 118 to 120 C, low again from
+   121 to 124 C and high from 125 C: a 1 C step inside the band can carry
+   the solution onto the alarm branch for a few points. The coarse sweeps
+   run to their end again and their last point on the near side places
+   the bracket, as before; the same sample's fine sweeps then read -0.825
+   / -0.975 C, each with one edge. The fine sweeps step 0.05 C, and one
+   that flips more than once is refused.

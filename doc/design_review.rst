@@ -544,8 +544,8 @@ which are schematic; or a block bench run by ``make crossings``
        trim bench's diode sweep in its sweep deck, probes only as
        confirming pairs, and the taps fault on a short bench. Then, by
        measurement (design notes): the kit's fast parse and the KLU solver
-       in every configuration, coarse sweeps that stop at their flip, a
-       trim search that steps from code 10, mismatch samples of func
+       in every configuration, a trim search that steps from code 10,
+       mismatch samples of func
        swept for their set points alone, and 0.1 us steps in the iq
        transient. Each bench has a CPU budget (README).
      - the README's table of bench times from the CI run it names
@@ -639,7 +639,10 @@ capacitors) and 122 C, and the band start-up, which runs at slow_cold. The
 figures below are from the schematic of every block, run with ``signoff
 sim`` on commit 4718f98, the revision that added the quiet tap rail. The two
 R2 trim runs were run again with the search's 0.1 us step on commit 800bf4f
-(``make review-trim``) and gave the same codes.
+(``make review-trim``) and gave the same codes. With the search stepping
+from code 10 (``make review-trim`` on the working tree after commit
+f9b1804, schematic of every block), the 97 C part flipped at code 10, was
+searched again from code 1 and found code 3; the 73 C part found code 29.
 
 .. list-table::
    :header-rows: 1
