@@ -122,11 +122,11 @@ rests on a DC point there. Every trip point comes from a DC temperature
 sweep in ngspice's standard mode, which carries each point's solution to
 the next: a 1 C sweep from outside the band brackets the edge at its
 last point before the far side, then a 0.05 C sweep that starts 10 C
-beyond the bracket, again outside the band, finds it. A sweep that starts in the wrong state, on a
-stopped bias, or flips more than once is refused. A mismatch sample of the
-func bench serves the untrimmed spread alone and sweeps its set points
-only. The func bench confirms each of its four
-trip points with two transient probes 0.1 C either side, each from an
+beyond the bracket, again outside the band, finds it. A sweep that starts
+in the wrong state, on a stopped bias, or flips more than once is refused.
+A mismatch sample of the func bench serves the untrimmed spread alone and
+sweeps its set points only. The func bench confirms each of its four trip
+points with two transient probes 0.1 C either side, each from an
 operating point that VREF, moved 5%, puts outside the band.
 
 .. include:: datasheet_table.rst
@@ -418,11 +418,15 @@ microcontroller is in brown-out reset, and the part starts again as at
 power-up, so a die inside the hysteresis band comes back with ALARM low.
 VDD steps between 1.62 and 1.98 V with 100 ns and 1 us edges move no ALARM
 edge with the die 1 C inside its set or clear point. With the die 0.5 C
-inside a trip point a step can still move ALARM (one edge under the 125 C
-set point at tt, under both set points at fast_hot, and over the 125 C
-clear point at slow_cold, in the CI run of commit ecc4b41); these rows are
-open. Over the same supply range the diode voltage moves by
-less than 0.3 mV (0.15 C).
+inside a trip point a step can still move ALARM: one edge under the 125 C
+set point at tt and fast_hot, under the 85 C set point at fast_hot, and
+over both clear points at slow_cold, in the CI run of commit fbf9f9b. The
+cause is the diode voltage itself: while the bias settles after a 100 ns
+step, VBE moves 1.63 to 1.71 mV (about 0.85 C) outside its settled value
+(vbe_step rows, design review R50), against the 0.2 mV budgeted for it.
+These rows are open until the bias follows a fast step. Over the same
+supply range the settled diode voltage moves by less than 0.3 mV
+(0.15 C).
 
 A change of RANGE re-arms the comparator, so the new range decides against
 its own set point. A die at 121 C with RANGE 0 and ALARM high releases when

@@ -539,7 +539,9 @@ CI over 30 minutes after the move to standard mode
    search took 51 to 77 s against 95 to 140 s with the same codes and
    trimmed errors at all three corners, a func sample 34 s against 109 s,
    the nominal func run read the same four trip points, and iq read the
-   same 5.527 uA in 29 s against 101 s.
+   same 5.527 uA in 29 s against 101 s. ``.ci/run`` on a clean clone of
+   commit fbf9f9b then took 14.7 minutes, its spec check 768 s and 5,935
+   CPU-seconds, the trim bench 2,866 of them.
 
 Coarse sweep stopped on a false flip
    For CI time the coarse 1 C sweeps were made to stop at their first point

@@ -801,6 +801,59 @@ fast_hot (16) and func's four trip points at tt are those recorded before
 the change. The model bench's noise deck keeps the sparse solver,
 since KLU breaks .noise.
 
+Trimmed errors before and after the trip-point change (R48)
+-----------------------------------------------------------
+
+Before: the CI run of commit ecc4b41, in signoff's HSPICE compatibility,
+with the fine sweeps starting on the last coarse point that held its state;
+only the range of each corner was recorded, and at slow_cold two samples
+stopped on the alarm branch, so eight samples gave a figure. After: the CI
+run of commit fbf9f9b, in standard mode, every sweep from outside the band,
+ten samples a corner, every sweep with one edge. The after column gives
+mean, standard deviation and range, then the ten errors in order. The
+samples are not the same parts in the two runs (the modes draw differently
+from one seed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - corner, range
+     - before (ecc4b41)
+     - after (fbf9f9b)
+   * - tt, 85 C
+     - -1.43 to -0.13 C
+     - -0.415, 0.255, -0.825 to -0.075 C: -0.825 -0.725 -0.625 -0.425
+       -0.425 -0.425 -0.325 -0.225 -0.075 -0.075
+   * - tt, 125 C
+     - -1.03 to +0.02 C
+     - -0.525, 0.277, -0.975 to -0.075 C: -0.975 -0.775 -0.675 -0.625
+       -0.575 -0.575 -0.525 -0.275 -0.175 -0.075
+   * - slow_cold, 85 C
+     - -0.68 to -0.18 C (8 samples)
+     - -0.590, 0.292, -0.975 to -0.225 C: -0.975 -0.875 -0.825 -0.825
+       -0.775 -0.475 -0.375 -0.275 -0.275 -0.225
+   * - slow_cold, 125 C
+     - -2.58 to -0.08 C (8 samples)
+     - -0.680, 0.239, -0.975 to -0.375 C: -0.975 -0.975 -0.925 -0.825
+       -0.775 -0.525 -0.525 -0.475 -0.425 -0.375
+   * - fast_hot, 85 C
+     - -0.83 to -0.03 C
+     - -0.415, 0.211, -0.725 to -0.075 C: -0.725 -0.725 -0.525 -0.475
+       -0.425 -0.375 -0.325 -0.325 -0.175 -0.075
+   * - fast_hot, 125 C
+     - -0.98 to -0.08 C
+     - -0.475, 0.232, -0.825 to -0.125 C: -0.825 -0.775 -0.625 -0.525
+       -0.525 -0.475 -0.375 -0.325 -0.175 -0.125
+
+After the change all 60 trimmed errors lie from -0.975 to -0.075 C. A
+first flipping code leaves the trip up to one step (about 0.9 C) under the
+threshold, and the corner's supply away from the 1.8 V of the trim, the
+125 C range's share of the untrimmed error and the sweep's 0.05 C step add
+a little to that, as the trip-error budget expects. Before it, the tt
+errors of the 85 C range reached -1.43 C and one slow_cold error of the
+125 C range -2.58 C, well over a step under the threshold.
+
 Not taken as faults
 -------------------
 

@@ -43,76 +43,105 @@ VBR (bias) ----------------->| ~10 us timer |
 
 ## Results
 
-The tables below come from two runs, named in each. The full table of the
-specification's rows, from the last complete sign-off run (commit 6a8a688,
-before the margins were closed), is in the datasheet. The figures of the
-present circuit come from the `signoff run` of `.ci/run` on a clean clone
-of commit ecc4b41 (hohta_comp, hohta_schmitt, hohta_bias and hohta_sense
-extracted from their layouts, capacitance only; hohta_taps and hohta_rearm
-schematic, with the estimated wire loads of netlist/hohta.spice). That run
-ended SIGNOFF FAIL for hohta after 121 minutes on 8 cores shared with other
-runs (hohta_core passed): two trim samples, the falling func sweep and one
-start-up point at slow_cold solved on the wrong branch of the comparator,
-the model bench stopped at every corner, and the 0.5 C supply-step rows
-missed. Every one of those rows is in `signoff/pending` with its reason,
-and the design notes say what was mended after the run. slow_cold is ss,
-1.62 V, high resistors and capacitors, and fast_hot is ff, 1.98 V, low
-ones.
+The figures below come from `.ci/run` on a clean clone of commit fbf9f9b,
+which took 14.7 minutes on 8 cores (6,036 CPU-seconds) and exited 0.
+`signoff run signoff/hohta.toml` ended SIGNOFF OPEN: 75 of its 81 spec
+items met, and the six that are not are the rows in `signoff/pending`
+(the VBE step rows and the supply steps with the die 0.5 C inside a trip
+point, design review R50), every planted fault caught (5 of 5) and the
+lock matched; `signoff run signoff/hohta_core.toml` ended SIGNOFF PASS.
+hohta_comp, hohta_schmitt, hohta_bias and hohta_sense are simulated as
+extracted from their layouts (capacitance only), hohta_taps and hohta_rearm
+from their schematics with the estimated wire loads of netlist/hohta.spice,
+so signoff reads the whole-circuit rows "met on the schematic". slow_cold
+is ss, 1.62 V, high resistors and capacitors; fast_hot is ff, 1.98 V, low
+ones. Every figure of the run, row by row, is in the datasheet's table.
 
 | row | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -1.43 to -0.13 / -1.03 to +0.02 C | -0.68 to -0.18 / -2.58 to -0.08 C (8 samples) | -0.83 to -0.03 / -0.98 to -0.08 C |
-| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.35 / 6.35 C | 0.05 C, not met (below) / 5.95 C | 6.50 / 5.80 C |
-| untrimmed trip, code 16 | func.err85_c / err125_c | ±2 C at tt | -0.08 / -0.13 C | | -0.03 / -0.18 C |
-| untrimmed spread, 10 samples (stretch) | func.err85_c / err125_c | ±8 C | -3.03 to +2.43 / -2.98 to +2.73 C | | |
+| trip error after trim, 10 samples | trim.err85_c / err125_c | ±4 C | -0.83 to -0.08 / -0.98 to -0.08 C | -0.98 to -0.23 / -0.98 to -0.38 C | -0.73 to -0.08 / -0.83 to -0.13 C |
+| hysteresis | func.hyst85_c / hyst125_c | 4 to 8 C | 6.45 / 6.35 C | 6.40 / 6.30 C | 6.45 / 6.35 C |
+| untrimmed trip, code 16 | func.err85_c / err125_c | ±2 C at tt, ±12 C | +0.03 / -0.13 C | +0.13 / +0.03 C | -0.03 / -0.13 C |
+| untrimmed spread, 10 samples (stretch) | func.err85_c / err125_c | ±8 C | -1.63 to +3.48 / -1.68 to +3.28 C | | |
+| probes 0.1 C either side of each trip (own) | func.probe_misses85 / 125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | chatter | chatter.edges85 / edges125 | exactly 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| response, slowest of four | response.*_us | at most 5 us | 1.26 us | 1.43 us | 1.07 us |
+| response, slowest of four | response.*_us | at most 5 us | 1.27 us | 1.42 us | 1.07 us |
+| start-up settling, -40 to 140 C | startup.settle*_us | at most 50 us | 21.8 us | 24.1 us | 18.2 us |
 | supply current, VDD and VREF | iq.total_ua | at most 12 uA | 5.53 uA | | |
-| bias start-up / loop return ratio | bias.start_us / loop_peak | 20 us / 0.8 | 0 to 1.05 us / 0.43 to 0.47 | 0 to 3.10 us / 0.43 to 0.47 | 0 us / 0.43 to 0.47 |
-| VBE over 1.62 to 1.98 V, 85 / 125 C (own) | vbe_supply.vbe_shift85_mv / 125 | at most 0.3 mV | 0.237 / 0.249 mV | 0.242 / 0.254 mV | 0.233 / 0.244 mV |
-| VBE kick of a re-arm window (own) | rearm_kick.rearm_kick_mv | at most 0.05 mV | 0.24 uV | 0.22 uV | 0.32 uV |
-| self-test rise at -40 C (own) | selftest_cold.rise85_us / 125 | at most 5 us | 0.56 / 0.60 us | 1.59 / 1.66 us | 0.45 / 0.49 us |
-| self-test, die 2 C under: fall; 0.5 C under: low after (own) | selftest.fall*_us / low*_us | ≤ 10 us / ≥ 100 us | 2.33 to 2.38 / 126.5 us | | |
-| re-arm windows, select inputs and TEST (own) | window.*_us, selftest*.window*_us | 6 to 25 us | 8.8 to 13.6 us | 16.8 to 17.0 us | 6.6 to 10.2 us |
-| release after a RANGE or TRIM write (own) | rearm.range_release_us / trim_release_us | at most 10 us | 2.56 / 2.02 us | 2.94 / 2.48 us | 1.86 / 1.58 us |
+| model against the circuit, code 16 | model.agree85_c / agree125_c | ±0.5 C | -0.01 / -0.01 C | | |
+| trim reach, hot / cool side (own) | trim.reach*_c | at least 12 C | 14.4 to 14.6 / 13.5 to 13.8 C | 14.4 to 14.6 / 13.5 to 13.8 C | 14.3 to 14.6 / 13.6 to 13.8 C |
+| VBE over 1.62 to 1.98 V, settled (own) | vbe_supply.vbe_shift85_mv / 125 | at most 0.3 mV | 0.237 / 0.249 mV | 0.240 / 0.252 mV | 0.235 / 0.247 mV |
+| VBE through a 100 ns supply step (own) | vbe_step.*_mv | at most 0.2 mV | 1.67 / 1.68 mV, open | 1.63 / 1.64 mV, open | 1.69 / 1.71 mV, open |
+| supply steps, die 1 C / 0.5 C inside (own) | supply.*_edges | 0 | 0 / one edge under the 125 C set point, open | 0 / one edge over each clear point, open | 0 / one edge under each set point, open |
+| self-test rise at -40 C (own) | selftest_cold.rise85_us / 125 | at most 5 us | 0.57 / 0.61 us | 1.62 / 1.61 us | 0.45 / 0.49 us |
+| self-test fall, die 2 C under (own) | selftest.fall85_us / 125 | at most 10 us | 2.32 / 2.38 us | 3.42 / 3.15 us | 1.78 / 1.78 us |
+| re-arm windows (own) | window.*_us | 6 to 25 us | 10.6 to 10.9 us | 16.8 to 17.0 us | 6.5 to 6.7 us |
+| VBE kick of a re-arm window (own) | rearm_kick.rearm_kick_mv | at most 0.05 mV | 0.24 uV | 0.26 uV | 0.31 uV |
 | power-up 2 C under the set point (own) | startup_band.pulses85 / 125 | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | logic bench, Icarus | logic.failures | 0 | 0 | | |
 | setup / hold slack, slow and fast libraries, 5% derate | flow.* | at least 0 | +8.45 / +0.63 ns, +10.61 / +0.16 ns | | |
 
-At slow_cold the falling func sweep of the 85 C range solves every point
-inside the band on the released branch, in the CI run and again with the
-mended harness (``signoff sim`` of func at slow_cold), so that hysteresis
-row is open in `signoff/pending`; the band holds in the transient benches
-at slow_cold (response, rearm, self-test). The supply-step rows with the
-die 0.5 C inside its trip points are open too (one edge under the set point at tt
-and fast_hot, and over the 125 C clear point at slow_cold).
+Every trip point is found by a DC temperature sweep that carries each
+point's solution to the next and starts outside the hysteresis band (no
+figure rests on a DC point inside it), and func confirms its four trips at
+each corner with transient probes 0.1 C either side. The trim bench runs
+the production search on the transistors at 85 C and 1.8 V, stepping from
+code 10 (a part that flips there is searched again from code 1), then
+sweeps the trimmed part at the corner's supply. The model takes its
+parameters from block simulations of the same run at each corner and is
+compared with the whole circuit at code 16; its comparator noise (44 to 53
+uV rms) is an estimate from .noise. The logic and flow rows are not
+corner-bound and sit at tt.
 
-The slow_cold trip errors are those of the eight samples whose sweeps ran;
-samples 1 and 8 stopped on the alarm branch in that run, and their own
-sweep decks, run again with the mended harness in plain ngspice in
-signoff's compatibility mode, read -0.13 / -2.03 C and -0.18 / -0.83 C.
+### CI time
 
-The model takes its parameters from block simulations of the same run at
-each corner (the diode on its bias, the taps of every code, the
-comparator's offset and hysteresis) and is compared with one whole-circuit
-temperature sweep at code 16. Its trimmed spread is its own Monte Carlo of
-400 samples over spreads from four fixed-seed mismatch runs of each block;
-its comparator noise (45 to 53 uV rms) is an estimate from .noise. The
-logic and flow rows are not corner-bound and sit at tt. `signoff/pending`
-lists the rows that miss and the parts not built yet; it is empty.
+The specification aims `.ci/run` at 30 minutes on 8 cores, about 14,000
+CPU-seconds, with the early-warning channel still to come, so every bench
+of `signoff/hohta.toml` has a CPU budget (doc/bench_times.py), and the
+faults and `signoff/hohta_core.toml` have 800 and 600 between them. The
+CPU-seconds below are the sums of each bench's run times in the same CI
+run (`python3 doc/bench_times.py build/signoff/hohta/spec`), each run one
+single-threaded process on its own core. The spec check took 768 s of wall
+time, the five faults 87 s and all of hohta_core's checks 9 s.
+
+| bench | runs | CPU-seconds | budget |
+|---|---|---|---|
+| trim | 33 | 2866 | 4500 |
+| startup | 18 | 649 | 1500 |
+| func | 13 | 424 | 1200 |
+| supply | 3 | 382 | 1100 |
+| model | 3 | 372 | 1000 |
+| response | 3 | 187 | 500 |
+| selftest | 3 | 239 | 450 |
+| chatter | 3 | 114 | 300 |
+| flow | 1 | 93 | 300 |
+| rearm | 3 | 132 | 300 |
+| selftest_cold | 3 | 102 | 300 |
+| startup_band | 3 | 141 | 300 |
+| window | 3 | 98 | 300 |
+| bias | 12 | 37 | 150 |
+| iq | 1 | 18 | 100 |
+| logic | 1 | 2 | 100 |
+| rearm_kick | 3 | 28 | 70 |
+| vbe_step | 3 | 26 | 60 |
+| taps | 3 | 24 | 50 |
+| vbe_supply | 3 | 2 | 20 |
+| all | 118 | 5935 | 12600 |
 
 The drawn core is checked on its own by `signoff/hohta_core.toml` (kind
 analog): zero DRC errors in the kit's KLayout deck and Magic's full rules,
-an LVS match for both cells, and one bench on each cell alone with its real
-source impedances and its next stage as load. In the same run of `.ci/run`
-the comparator decided in 1.06 to 1.30 us (trip) and 0.74 to 0.90 us
-(release) at 2 mV of overdrive, and the buffer's hysteresis was 0.36 to
+an LVS match for each of the four cells, and one bench on each cell alone
+with its real source impedances and its next stage as load. In the same
+CI run the comparator decided in 1.07 to 1.31 us (trip) and 0.74 to 0.88
+us (release) at 2 mV of overdrive, and the buffer's hysteresis was 0.40 to
 0.47 V over the three corners.
 
 | cell | size | area | picture |
 |---|---|---|---|
-| hohta_comp | 77.6 x 22.0 um | 1707 um2 | [doc/plots/hohta_comp.png](doc/plots/hohta_comp.png) |
+| hohta_comp | 102.1 x 22.5 um | 2297 um2 | [doc/plots/hohta_comp.png](doc/plots/hohta_comp.png) |
 | hohta_schmitt | 9.4 x 5.8 um | 54.5 um2 | [doc/plots/hohta_schmitt.png](doc/plots/hohta_schmitt.png) |
+| hohta_bias | 121.0 x 77.0 um | 9313 um2 | [doc/plots/hohta_bias.png](doc/plots/hohta_bias.png) |
+| hohta_sense | 67.8 x 60.6 um | 4107 um2 | [doc/plots/hohta_sense.png](doc/plots/hohta_sense.png) |
 
 The input pair is ten fingers in one row, D A B B A A B B A D, in its own
 n-well tied to the common source and inside a substrate ring; the mirror is
