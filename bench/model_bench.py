@@ -261,18 +261,17 @@ def circuit_deck(header, netlist, vdd, windows):
     lines = ["save v(alarm) v(vdd) v(xdut.vbe)"]
     for range_bit, threshold in enumerate(THRESHOLDS):
         first, last = windows[threshold]
-        lines += [f"alterparam range={range_bit}", "alterparam state=0", "reset",
+        lines += [f"alter vrange = {range_bit * vdd:g}",
                   f"stop when v(alarm) > {HIGH_OUT * vdd:.6g}",
                   f"dc temp {first:.6g} {last:.6g} {CIRCUIT_STEP:g}",
                   "delete all",
                   f"wrdata circuit_{threshold} v(alarm) v(xdut.vbe)"]
     return f"""hohta trip at code {MID_CODE}, {vdd} V
 {trim_bench.includes(header, netlist)}
-.param range=0
 
 vdd vdd 0 {vdd}
 vref vref_src 0 1.2
-vrange range_src 0 {{range*{vdd}}}
+vrange range_src 0 0
 vtest test_src 0 0
 {bits}
 

@@ -27,27 +27,39 @@ set wr_vecnames
 set wr_singlescale
 save v(alarm) v(vdd) i(vdd)
 
-* the state that die temperature and range set: a 1 C sweep that carries its
-* state up to the die temperature, from under the band or from the die itself;
-* both sweeps come before the transients, since a dc sweep that follows a
-* transient in the same run flipped 0.15 C late
-let value = 55
-if $temp - 1 lt value
-  let value = $temp - 1
+* the state that die temperature and range set: a sweep that carries its state
+* up to the die temperature from under the band, in 1 C steps, or in 0.05 C
+* steps from 12 C under a die within 12 C under to 3 C over the threshold,
+* since a 1 C step inside the band can change branch; both sweeps come before
+* the transients, since a dc sweep that follows a transient in the same run
+* flipped 0.15 C late
+foreach threshold 85 125
+  let value = $threshold - 30
+  let step = 1
+  if $temp - 1 lt value
+    let value = $temp - 1
+  end
+  if $temp ge $threshold - 12
+    if $temp le $threshold + 3
+      let value = $temp - 12
+      let step = 0.05
+    end
+  end
+  set first = "$&value"
+  set step = "$&step"
+  * half a step past the die, so that rounding keeps the die's own point
+  let value = $temp + step / 2
+  set last = "$&value"
+  if $threshold = 125
+    alter vrange = $vsupply
+  end
+  dc temp $first $last $step
+  wrdata startup_dc_$threshold v(alarm) i(vdd)
+  if $threshold = 85
+    let value = v(vdd)[0]
+    set vsupply = "$&value"
+  end
 end
-set first = "$&value"
-dc temp $first $temp 1
-wrdata startup_dc_85 v(alarm) i(vdd)
-let value = v(vdd)[0]
-set vsupply = "$&value"
-let value = 95
-if $temp - 1 lt value
-  let value = $temp - 1
-end
-set first = "$&value"
-alter vrange = $vsupply
-dc temp $first $temp 1
-wrdata startup_dc_125 v(alarm) i(vdd)
 
 option temp=$temp
 alter vrange = 0

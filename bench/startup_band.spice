@@ -42,10 +42,14 @@ foreach threshold 85 125
   source bench/set_point.ngs
   let value = $setpoint - v(offset)[0]
   set die = "$&value"
-  let value = $setpoint - v(offset)[0] - 30
+  let value = $setpoint - v(offset)[0] - 12
   set below = "$&value"
   echo "band $threshold: set point $setpoint C, power-up at $die C"
-  dc temp $below $die 2
+  * 0.05 C steps, since a coarser step inside the band can change branch, and
+  * half a step past the die, so that rounding keeps the die's own point
+  let value = $setpoint - v(offset)[0] + 0.025
+  set last = "$&value"
+  dc temp $below $last 0.05
   wrdata band_dc_$threshold v(alarm) i(vdd)
   if $threshold = 85
     set die85 = "$die"

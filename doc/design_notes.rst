@@ -555,4 +555,8 @@ Coarse sweep stopped on a false flip
    run to their end again and their last point on the near side places
    the bracket, as before; the same sample's fine sweeps then read -0.825
    / -0.975 C, each with one edge. The fine sweeps step 0.05 C, and one
-   that flips more than once is refused.
+   that flips more than once is refused. For the same reason the start-up
+   bench reaches a die from 12 C under to 3 C over a threshold in 0.05 C
+   steps from 12 C under it, and the band start-up bench reaches its die
+   in 0.05 C steps from 12 C under it, where both had used 1 C and 2 C
+   steps through the band.

@@ -518,8 +518,9 @@ def test_circuit_deck_sets_code_16():
     lines = deck.splitlines()
     assert "dc temp 76.8 107 0.05" in lines and "dc temp 115.4 147 0.05" in lines
     assert lines.count("stop when v(alarm) > 1.296") == 2
-    assert [line for line in lines if line.startswith("alterparam")] == [
-        "alterparam range=0", "alterparam state=0", "alterparam range=1", "alterparam state=0"]
+    assert [line for line in lines if line.startswith("alter ")] == ["alter vrange = 0", "alter vrange = 1.62"]
+    assert "reset" not in lines
+    assert lines.index("alter vrange = 1.62") > lines.index("dc temp 76.8 107 0.05")
 
 
 def write_circuit(path, temperature, alarm, vbe):
