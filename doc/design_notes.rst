@@ -535,7 +535,8 @@ CI over 30 minutes after the move to standard mode
    ``skywaterpdk`` (7 s of parse) and KLU (a fifth off a transient), the
    trim search steps from code 10 and runs the whole sequence again only
    if the part flips there, a func sample sweeps its set points alone, and
-   iq allows 0.1 us steps. ``signoff sim`` at each corner with two samples: the trim
+   iq allows 0.1 us steps. ``signoff sim`` at each corner with two samples
+   (comparator, buffer, bias and sense extracted, as in CI): the trim
    search took 51 to 77 s against 95 to 140 s with the same codes and
    trimmed errors at all three corners, a func sample 34 s against 109 s,
    the nominal func run read the same four trip points, and iq read the

@@ -809,7 +809,9 @@ with the fine sweeps starting on the last coarse point that held its state;
 only the range of each corner was recorded, and at slow_cold two samples
 stopped on the alarm branch, so eight samples gave a figure. After: the CI
 run of commit fbf9f9b, in standard mode, every sweep from outside the band,
-ten samples a corner, every sweep with one edge. The after column gives
+ten samples a corner, every sweep with one edge. Both runs simulate the
+comparator, buffer, bias and sense extracted from their layouts and the
+taps and re-arm blocks from their schematics. The after column gives
 mean, standard deviation and range, then the ten errors in order. The
 samples are not the same parts in the two runs (the modes draw differently
 from one seed).

@@ -43,8 +43,10 @@ VBR (bias) ----------------->| ~10 us timer |
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit fbf9f9b,
-which took 14.7 minutes on 8 cores (6,036 CPU-seconds) and exited 0.
+The figures below come from `.ci/run` on a clean clone of commit e209a4b,
+which took 17.0 minutes on 8 cores (6,923 CPU-seconds) and exited 0; the
+run of commit fbf9f9b before it read the same value for every row in 14.7
+minutes.
 `signoff run signoff/hohta.toml` ended SIGNOFF OPEN: 75 of its 81 spec
 items met, and the six that are not are the rows in `signoff/pending`
 (the VBE step rows and the supply steps with the die 0.5 C inside a trip
@@ -101,32 +103,32 @@ of `signoff/hohta.toml` has a CPU budget (doc/bench_times.py), and the
 faults and `signoff/hohta_core.toml` have 800 and 600 between them. The
 CPU-seconds below are the sums of each bench's run times in the same CI
 run (`python3 doc/bench_times.py build/signoff/hohta/spec`), each run one
-single-threaded process on its own core. The spec check took 768 s of wall
-time, the five faults 87 s and all of hohta_core's checks 9 s.
+single-threaded process on its own core. The spec check took 869 s of wall
+time, the five faults 123 s and all of hohta_core's checks 11 s.
 
 | bench | runs | CPU-seconds | budget |
 |---|---|---|---|
-| trim | 33 | 2866 | 4500 |
-| startup | 18 | 649 | 1500 |
-| func | 13 | 424 | 1200 |
-| supply | 3 | 382 | 1100 |
-| model | 3 | 372 | 1000 |
-| response | 3 | 187 | 500 |
-| selftest | 3 | 239 | 450 |
-| chatter | 3 | 114 | 300 |
-| flow | 1 | 93 | 300 |
-| rearm | 3 | 132 | 300 |
-| selftest_cold | 3 | 102 | 300 |
-| startup_band | 3 | 141 | 300 |
-| window | 3 | 98 | 300 |
-| bias | 12 | 37 | 150 |
-| iq | 1 | 18 | 100 |
-| logic | 1 | 2 | 100 |
-| rearm_kick | 3 | 28 | 70 |
+| trim | 33 | 2882 | 4500 |
+| startup | 18 | 837 | 1500 |
+| func | 13 | 601 | 1200 |
+| supply | 3 | 453 | 1100 |
+| model | 3 | 383 | 1000 |
+| response | 3 | 255 | 500 |
+| selftest | 3 | 296 | 450 |
+| chatter | 3 | 174 | 300 |
+| flow | 1 | 111 | 300 |
+| rearm | 3 | 166 | 300 |
+| selftest_cold | 3 | 133 | 300 |
+| startup_band | 3 | 192 | 300 |
+| window | 3 | 114 | 300 |
+| bias | 12 | 43 | 150 |
+| iq | 1 | 26 | 100 |
+| logic | 1 | 3 | 100 |
+| rearm_kick | 3 | 33 | 70 |
 | vbe_step | 3 | 26 | 60 |
-| taps | 3 | 24 | 50 |
+| taps | 3 | 31 | 50 |
 | vbe_supply | 3 | 2 | 20 |
-| all | 118 | 5935 | 12600 |
+| all | 118 | 6762 | 12600 |
 
 The drawn core is checked on its own by `signoff/hohta_core.toml` (kind
 analog): zero DRC errors in the kit's KLayout deck and Magic's full rules,
