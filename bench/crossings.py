@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,6 +38,12 @@ BENCHES = {
     "rearm_window": EDGES,
     "rearm_small": ["tt", "ss_cold", "ss_rc_low"],
     "schmitt_thresholds": EDGES,
+}
+
+# printed under a bench's heading
+NOTES = {
+    "rearm_window": "These figures come from a nominal current and not from the bias block, and with the bias "
+                    "block's own current the window misses the 6 us rearm_window_short row at ff, 1.62 V, 140 C.",
 }
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*(?:$|targ|at|from)", re.I)
@@ -103,8 +110,10 @@ def table(bench, results):
     names = []
     for crossing in results:
         names += [name for name in results[crossing][0] if name not in names]
-    lines = [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - figure"] + [f"     - {crossing}" for crossing in results]
+    lines = [bench, "-" * len(bench), ""]
+    if bench in NOTES:
+        lines += [textwrap.fill(NOTES[bench], 79), ""]
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - figure"] + [f"     - {crossing}" for crossing in results]
     for name in names:
         lines.append(f"   * - {name}")
         for crossing in results:

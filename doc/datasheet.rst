@@ -342,8 +342,9 @@ for one dwell and fails unless ALARM is high at the end of it, lowers TEST,
 waits two dwells while the comparator decides again against its own set
 tap, and fails if ALARM is still high. It then sets TEST_DONE, with
 TEST_FAIL for a failure. FLAG ignores ALARM from the start of the test to
-its end, so the self-test raises no interrupt. A write of CTRL during a
-search or self-test changes only the RANGE that returns when it ends.
+its end, so the self-test raises no interrupt on a die 0.5 C or more below
+its set point. A write of CTRL during a search or self-test changes only
+the RANGE that returns when it ends.
 
 hohta_ctrl has three outputs besides its bus and the macro's TRIM, RANGE
 and TEST:
@@ -373,9 +374,11 @@ Restore TRIM, then RANGE, before anything else after any reset, before the
 interrupt is enabled. hohta_ctrl keeps TRIM and RANGE through every reset
 but power-on, so that a system reset does not return TRIM to 16. Any edge
 on TRIM or RANGE re-arms the comparator: it forces the set tap for the
-re-arm window (7.5 to 17 us) and a valid alarm drops for that time if the
-new code does not trip. Write TRIM once, with its final value, and ignore
-ALARM and the sticky flag for 25 us after any write of TRIM or RANGE.
+re-arm window (6.5 to 17.0 us at the three corners of the table, shorter
+with fast transistors at low supply and longer with slow transistors at
+high supply) and a valid alarm drops for that time if the new code does
+not trip. Write TRIM once, with its final value, and ignore ALARM and the
+sticky flag for 25 us after any write of TRIM or RANGE.
 
 Self-test
 ---------
@@ -386,7 +389,10 @@ comparator compares VBE with the test tap through its set gate. The test
 tap lies above VBE at any die temperature from -40 to 140 C, so ALARM
 rises. When TEST falls, its edge opens a re-arm window like a TRIM edge,
 and the comparator decides again against its own set tap, so ALARM falls
-within the window on a die below its threshold.
+within the window on a die 0.5 C or more below its set point (selftest
+rows). Closer to the set point the decision can outlast the window. ALARM
+then stays high until the die cools past the clear point, the self-test
+reads TEST_FAIL, and FLAG is set when it ends.
 
 The test proves that the diode is not open, that the bias runs, that the
 comparator decides through its set gate, and that the Schmitt buffer and

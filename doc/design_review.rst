@@ -628,6 +628,13 @@ which are schematic; or a block bench run by ``make crossings``
      - Part of the later attempt of R50: 6 to 8 pF on VBE, VBP shielded with
        VDD and the common source with VSS, the VBE step row at fast_hot too.
      - vbe_step rows at every corner; start-up rows
+   * - R58
+     - medium
+     - With the bias block's own current the window falls under 6 us at ff,
+       1.62 V, 140 C. Within 0.5 C of the set point a self-test's release
+       can outlast it.
+     - None. Documented in the datasheet.
+     - signoff/pending
 
 Review runs
 -----------

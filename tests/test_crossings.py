@@ -52,3 +52,11 @@ def test_a_deck_without_the_typical_library_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     with pytest.raises(ValueError, match="no typical"):
         crossings.crossing_deck("odd", "tt")
+
+
+def test_a_note_stands_between_heading_and_table():
+    heading, note, table = crossings.table("rearm_window", {"tt": ({"window_range": 1.1e-5}, [])}).split("\n\n", 2)
+    assert heading == "rearm_window\n------------"
+    assert " ".join(note.split()) == crossings.NOTES["rearm_window"]
+    assert table.startswith(".. list-table::")
+    assert crossings.table("taps_dc", {"tt": ({"x": 1.0}, [])}).startswith("taps_dc\n-------\n\n.. list-table::")

@@ -163,8 +163,9 @@ reference input, and their drives run away from VBE.
 | ALARM | output | high while the die is over the selected threshold |
 
 An edge on RANGE, on any TRIM bit or on TEST forces the comparator onto the
-set tap for about 10 us (window and selftest benches in the CI run above),
-so the decision is made again against the new set point. While TEST is
+set tap for 6.5 to 17 us at the three corners (window and selftest benches
+in the CI run above), so the decision is made again against the new set
+point. While TEST is
 high the comparator compares VBE with a fixed test tap (0.898 V, above VBE
 at any die temperature), so ALARM rises; when TEST falls the comparator
 decides again against its own set tap. TEST must be raised only while ALARM
