@@ -42,8 +42,8 @@ BENCHES = {
 
 # printed under a bench's heading
 NOTES = {
-    "rearm_window": "These figures come from a nominal current and not from the bias block, and with the bias "
-                    "block's own current the window misses the 6 us rearm_window_short row at ff, 1.62 V, 140 C.",
+    "rearm_window": "These figures come from a nominal current, and with the bias block's own current the "
+                    "window misses the 6 us rearm_window_short row at ff, 1.62 V, 140 C.",
 }
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*(?:$|targ|at|from)", re.I)
@@ -113,7 +113,8 @@ def table(bench, results):
     lines = [bench, "-" * len(bench), ""]
     if bench in NOTES:
         lines += [textwrap.fill(NOTES[bench], 79), ""]
-    lines += [".. list-table::", "   :header-rows: 1", "", "   * - figure"] + [f"     - {crossing}" for crossing in results]
+    lines += [".. list-table::", "   :header-rows: 1", "",
+              "   * - figure"] + [f"     - {crossing}" for crossing in results]
     for name in names:
         lines.append(f"   * - {name}")
         for crossing in results:

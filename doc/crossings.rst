@@ -514,9 +514,8 @@ comp_headroom
 rearm_window
 ------------
 
-These figures come from a nominal current and not from the bias block, and with
-the bias block's own current the window misses the 6 us rearm_window_short row
-at ff, 1.62 V, 140 C.
+These figures come from a nominal current, and with the bias block's own
+current the window misses the 6 us rearm_window_short row at ff, 1.62 V, 140 C.
 
 .. list-table::
    :header-rows: 1

@@ -630,11 +630,11 @@ which are schematic; or a block bench run by ``make crossings``
      - vbe_step rows at every corner; start-up rows
    * - R58
      - medium
-     - With the bias block's own current the window falls under 6 us at ff,
-       1.62 V, 140 C. Within 0.5 C of the set point a self-test's release
-       can outlast it.
+     - Run from the bias block, the window falls under 6 us at ff, 1.62 V,
+       140 C. Within 0.5 C of the set point a self-test's release can
+       outlast it.
      - None. Documented in the datasheet.
-     - signoff/pending
+     - signoff/pending, selftest rows
 
 Review runs
 -----------
